@@ -20,7 +20,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 all: netlists venv
 	signoff sim $(CONFIG) fe55 --corner tt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/kosa_channel_loops.spice
+
+# open the channel's feedback loops for the loop benches
+build/netlist/kosa_channel_loops.spice: spice/kosa_channel.spice kosa_pulse/looptop.py $(NETLISTS)
+	python3 -m kosa_pulse.looptop spice/kosa_channel.spice build/netlist > $@.tmp
+	mv $@.tmp $@
 
 # netlist one leaf from xschem
 build/netlist/%.spice: xschem/%.sch

@@ -7,10 +7,10 @@ vddcore vddcore 0 {vdd}
 vss vss 0 0
 ibp vbp vss 1u
 xmbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-ibn vdd vbn 1u
-xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
-idac vdd vdac 10n
-xmdac vdac vdac vss vss sg13_lv_nmos w=1u l=8u ng=1
+iunit vdd vunit 10n
+xmunit vunit vunit vss vss sg13_lv_nmos w=1u l=8u ng=1
+ihys vdd vhys 10n
+xmhys vhys vhys vss vss sg13_lv_nmos w=1u l=8u ng=1
 
 * shaper output stand-in: 50 mV down in 1 us to 30 mV below VTH, back up from 5 us
 vsh sh_source vss pwl(0 0.45 {t_fall} 0.45 {t_fall+1u} {vth_dc-0.03} 5u {vth_dc-0.03} 6u 0.45)
@@ -31,7 +31,7 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
 * core with its wire loads
-xcore sh vth trim0 trim1 trim2 trim3 trim4 dout vbn vbp vdac vddcore vss core
+xcore sh vth trim0 trim1 trim2 trim3 trim4 dout vbp vunit vhys vddcore vss core
 xcwsh sh vss cparasitic C=10f
 xcwdout dout vss cparasitic C=2f
 

@@ -10,7 +10,7 @@ cdet det 0 460f
 ileak det 0 1p
 
 * blocks as in the channel, loop closed
-xbias ibias pd vbn vbp vdac vbl vpsrc vcasp vcasn vfb vdd vss bias
+xbias ibias pd vbn vbp vunit vhys vbl vpsrc vcasp vcasn vfb vfbr vfbr vdd vss bias
 xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
 
 * copy of Mf with its drain high, so it carries the forward current alone

@@ -13,7 +13,7 @@ ileak det 0 1p
 vinj inj 0 0
 
 * blocks as in the channel, loop closed
-xbias ibias pd vbn vbp vdac vbl vpsrc vcasp vcasn vfb vdd vss bias
+xbias ibias pd vbn vbp vunit vhys vbl vpsrc vcasp vcasn vfb vfbr vfbr vdd vss bias
 xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
 
 * wire loads, and the shaper input network as the follower load

@@ -16,7 +16,7 @@ rsrc src in 27k
 
 * shaper with its loads
 xsh in sh sh vbl vbn vbp vddsh vss shaper
-xbuf sh shout vbn vbp vdd vss tbuf
+xbuf sh shout shout vbn vbp vdd vss tbuf
 xcw sh vss cparasitic C=10f
 xcd sh vss cparasitic C=40f
 cload shout vss 2p

@@ -25,9 +25,9 @@ xsh2 in2 sh2 sh2 vbl vbn vbp vdd vss shaper
 xsh3 in3 sh3 sh3 vbl vbn vbp vdd vss shaper
 
 * loads: test buffer, wire, and a stand-in for the discriminator gates
-xbuf1 sh1 shout1 vbn vbp vdd vss tbuf
-xbuf2 sh2 shout2 vbn vbp vdd vss tbuf
-xbuf3 sh3 shout3 vbn vbp vdd vss tbuf
+xbuf1 sh1 shout1 shout1 vbn vbp vdd vss tbuf
+xbuf2 sh2 shout2 shout2 vbn vbp vdd vss tbuf
+xbuf3 sh3 shout3 shout3 vbn vbp vdd vss tbuf
 xcw1 sh1 vss cparasitic C=10f
 xcw2 sh2 vss cparasitic C=10f
 xcw3 sh3 vss cparasitic C=10f

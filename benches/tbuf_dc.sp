@@ -12,7 +12,7 @@ xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
 * buffer with its pad load, driven from sh through the shaper output resistance
 vin src vss dc 0.45 ac 1
 rsrc src in 1k
-xbuf in out vbn vbp vddbuf vss tbuf
+xbuf in out out vbn vbp vddbuf vss tbuf
 cload out vss 2p
 
 .control

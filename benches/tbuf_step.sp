@@ -12,7 +12,7 @@ xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
 * falling step like a pulse on sh, then back to the baseline
 vin src vss pwl(0 {high} 2u {high} {2u+edge} {low} 6u {low} {6u+edge} {high})
 rsrc src in 1k
-xbuf in out vbn vbp vdd vss tbuf
+xbuf in out out vbn vbp vdd vss tbuf
 cload out vss 2p
 
 .option method=gear reltol=1e-4

@@ -9,14 +9,17 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=pd}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vbn}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vbp}
-C {opin.sym} -400 160 0 0 {name=p5 lab=vdac}
-C {opin.sym} -400 200 0 0 {name=p6 lab=vbl}
-C {opin.sym} -400 240 0 0 {name=p7 lab=vpsrc}
-C {opin.sym} -400 280 0 0 {name=p8 lab=vcasp}
-C {opin.sym} -400 320 0 0 {name=p9 lab=vcasn}
-C {opin.sym} -400 360 0 0 {name=p10 lab=vfb}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+C {opin.sym} -400 160 0 0 {name=p5 lab=vunit}
+C {opin.sym} -400 200 0 0 {name=p6 lab=vhys}
+C {opin.sym} -400 240 0 0 {name=p7 lab=vbl}
+C {opin.sym} -400 280 0 0 {name=p8 lab=vpsrc}
+C {opin.sym} -400 320 0 0 {name=p9 lab=vcasp}
+C {opin.sym} -400 360 0 0 {name=p10 lab=vcasn}
+C {opin.sym} -400 400 0 0 {name=p11 lab=vfb}
+C {opin.sym} -400 440 0 0 {name=p12 lab=vfbr}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=vfbr_fb}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -400 560 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPinv l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
@@ -296,10 +299,10 @@ C {lab_pin.sym} 20 2400 0 1 {name=l192 lab=vdd}
 T {start the replica from above} -60 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2400 0 0 {name=Mfr l=10u w=4.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2370 0 1 {name=l193 lab=dr}
-C {lab_pin.sym} 300 2400 0 0 {name=l194 lab=vfbr}
+C {lab_pin.sym} 300 2400 0 0 {name=l194 lab=vfbr_fb}
 C {lab_pin.sym} 340 2430 0 1 {name=l195 lab=detr}
 C {lab_pin.sym} 340 2400 0 1 {name=l196 lab=vss}
-T {Mf replica, thirty fingers of the Mf unit, each about ten times the Mf finger current} 260 2460 0 0 0.2 0.2 {}
+T {gate port, tied to vfbr at the top level; Mf replica, thirty fingers of the Mf unit, each about ten times the Mf finger current} 260 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2400 0 0 {name=MNfo1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2370 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l198 lab=dr}
@@ -334,3 +337,36 @@ C {sg13g2_pr/cap_cmim.sym} 320 2700 0 0 {name=Cfb model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 320 2670 0 0 {name=l217 lab=vfb}
 C {lab_pin.sym} 320 2730 0 0 {name=l218 lab=vss}
 T {slows the vfb ramp to limit charge injection at det} 260 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPunit l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l301 lab=vbp}
+C {lab_pin.sym} 20 3030 0 1 {name=l302 lab=vunit}
+C {lab_pin.sym} 20 3000 0 1 {name=l303 lab=vdd}
+T {core DAC unit reference, about 10 nA} -60 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3000 0 0 {name=MNunit l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2970 0 1 {name=l304 lab=vunit}
+C {lab_pin.sym} 300 3000 0 0 {name=l305 lab=vunit}
+C {lab_pin.sym} 340 3030 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 340 3000 0 1 {name=l307 lab=vss}
+T {unit diode of the core's DAC line, no other load} 260 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3000 0 0 {name=MNpdu l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2970 0 1 {name=l308 lab=vunit}
+C {lab_pin.sym} 620 3000 0 0 {name=l309 lab=pd}
+C {lab_pin.sym} 660 3030 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 660 3000 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3000 0 0 {name=MPhys l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2970 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 940 3000 0 0 {name=l313 lab=vbp}
+C {lab_pin.sym} 980 3030 0 1 {name=l314 lab=vhys}
+C {lab_pin.sym} 980 3000 0 1 {name=l315 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3000 0 0 {name=MNhys l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2970 0 1 {name=l316 lab=vhys}
+C {lab_pin.sym} 1260 3000 0 0 {name=l317 lab=vhys}
+C {lab_pin.sym} 1300 3030 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 1300 3000 0 1 {name=l319 lab=vss}
+T {own diode for the hysteresis unit, whose drain swings with dout} 1220 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNpdh l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 1 {name=l320 lab=vhys}
+C {lab_pin.sym} 1580 3000 0 0 {name=l321 lab=pd}
+C {lab_pin.sym} 1620 3030 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 1620 3000 0 1 {name=l323 lab=vss}

@@ -12,12 +12,11 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=trim2}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=trim4}
 C {opin.sym} -400 280 0 0 {name=p8 lab=dout}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=vbp}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=vdac}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=vunit}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=vhys}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
-T {vbn is not used inside the core} -400 520 0 0 0.2 0.2 {}
 C {disc.sym} 0 0 0 0 {name=xdisc}
 C {lab_pin.sym} -120 0 0 0 {name=l1 lab=sh}
 C {lab_pin.sym} -120 20 0 0 {name=l2 lab=vth}
@@ -34,15 +33,9 @@ C {lab_pin.sym} 280 40 0 0 {name=l11 lab=trim2}
 C {lab_pin.sym} 280 60 0 0 {name=l12 lab=trim3}
 C {lab_pin.sym} 280 80 0 0 {name=l13 lab=trim4}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=dout}
-C {lab_pin.sym} 280 120 0 0 {name=l15 lab=vdac}
+C {lab_pin.sym} 280 120 0 0 {name=l15 lab=vunit}
 C {lab_pin.sym} 280 140 0 0 {name=l16 lab=load_sh}
 C {lab_pin.sym} 280 160 0 0 {name=l17 lab=load_vth}
 C {lab_pin.sym} 280 180 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 280 200 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l20 lab=load_sh}
-C {lab_pin.sym} 0 430 0 0 {name=l21 lab=vss}
-T {load nodes run across the DAC array} -60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l22 lab=load_vth}
-C {lab_pin.sym} 320 430 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 280 220 0 0 {name=l24 lab=vhys}

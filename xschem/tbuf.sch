@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} 900 -400 0 0 {name=p2 lab=out}
+C {ipin.sym} 900 -350 0 0 {name=p7 lab=fb}
 C {ipin.sym} -400 -350 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -400 -300 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=vdd}
@@ -24,11 +25,11 @@ C {lab_pin.sym} 220 -100 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -70 0 1 {name=l8 lab=d1}
 T {pair in weak inversion, bulk at source bootstraps the load on sh} 260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -100 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 480 -100 0 0 {name=l9 lab=fb}
 C {lab_pin.sym} 520 -130 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 520 -100 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 520 -70 0 1 {name=l12 lab=out}
-T {matched to M1} 560 -120 0 0 0.2 0.2 {}
+T {matched to M1, gate tied to out at the top level} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M3 l=10u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l13 lab=d1}
 C {lab_pin.sym} 220 70 0 1 {name=l14 lab=d1}
