@@ -68,17 +68,6 @@ C {lab_pin.sym} 660 270 0 1 {name=l31 lab=holdb}
 C {lab_pin.sym} 620 300 0 0 {name=l32 lab=hold}
 C {lab_pin.sym} 660 330 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 660 300 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=MNref1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 270 0 1 {name=l35 lab=vbn}
-C {lab_pin.sym} 940 300 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 980 330 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 980 300 0 1 {name=l38 lab=vss}
-T {vbn diode, two units carry IBIAS} 900 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MNref2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 1 {name=l39 lab=vbn}
-C {lab_pin.sym} 1260 300 0 0 {name=l40 lab=vbn}
-C {lab_pin.sym} 1300 330 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1300 300 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNpass l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l43 lab=ibias}
 C {lab_pin.sym} 1580 300 0 0 {name=l44 lab=pdb}
@@ -215,23 +204,6 @@ C {lab_pin.sym} 1260 1500 0 0 {name=l134 lab=vcasn}
 C {lab_pin.sym} 1300 1530 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1300 1500 0 1 {name=l136 lab=vss}
 T {vcasn diode, narrow to leave the load sink 0.12 V} 1220 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MPbla l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l137 lab=mpbl1}
-C {lab_pin.sym} 1580 1500 0 0 {name=l138 lab=vbp}
-C {lab_pin.sym} 1620 1530 0 1 {name=l139 lab=vbl}
-C {lab_pin.sym} 1620 1500 0 1 {name=l140 lab=vdd}
-T {baseline feed, 0.5 uA} 1540 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPblb l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=vbp}
-C {lab_pin.sym} 20 1830 0 1 {name=l143 lab=mpbl1}
-C {lab_pin.sym} 20 1800 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1800 0 0 {name=MNbl l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1770 0 1 {name=l145 lab=vbl}
-C {lab_pin.sym} 300 1800 0 0 {name=l146 lab=vbl}
-C {lab_pin.sym} 340 1830 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 340 1800 0 1 {name=l148 lab=vss}
-T {baseline diode, 0.45 V at tt} 260 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1800 0 0 {name=MPdac l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1770 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 620 1800 0 0 {name=l150 lab=vbp}
@@ -370,3 +342,113 @@ C {lab_pin.sym} 1620 2970 0 1 {name=l320 lab=vhys}
 C {lab_pin.sym} 1580 3000 0 0 {name=l321 lab=pd}
 C {lab_pin.sym} 1620 3030 0 1 {name=l322 lab=vss}
 C {lab_pin.sym} 1620 3000 0 1 {name=l323 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MNref1a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4170 0 1 {name=lmnref1a_1 lab=vbn}
+C {lab_pin.sym} -20 4200 0 0 {name=lmnref1a_2 lab=vbn}
+C {lab_pin.sym} 20 4230 0 1 {name=lmnref1a_3 lab=nr1}
+C {lab_pin.sym} 20 4200 0 1 {name=lmnref1a_4 lab=vss}
+T {vbn diode unit, 2 in series by 2 in parallel so its 1 uA sees four times the area} -60 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4200 0 0 {name=MNref1b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4170 0 1 {name=lmnref1b_5 lab=nr1}
+C {lab_pin.sym} 300 4200 0 0 {name=lmnref1b_6 lab=vbn}
+C {lab_pin.sym} 340 4230 0 1 {name=lmnref1b_7 lab=vss}
+C {lab_pin.sym} 340 4200 0 1 {name=lmnref1b_8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4200 0 0 {name=MNref1c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 4170 0 1 {name=lmnref1c_9 lab=vbn}
+C {lab_pin.sym} 620 4200 0 0 {name=lmnref1c_10 lab=vbn}
+C {lab_pin.sym} 660 4230 0 1 {name=lmnref1c_11 lab=nr2}
+C {lab_pin.sym} 660 4200 0 1 {name=lmnref1c_12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4200 0 0 {name=MNref1d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4170 0 1 {name=lmnref1d_13 lab=nr2}
+C {lab_pin.sym} 940 4200 0 0 {name=lmnref1d_14 lab=vbn}
+C {lab_pin.sym} 980 4230 0 1 {name=lmnref1d_15 lab=vss}
+C {lab_pin.sym} 980 4200 0 1 {name=lmnref1d_16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4200 0 0 {name=MNref2a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 4170 0 1 {name=lmnref2a_17 lab=vbn}
+C {lab_pin.sym} 1260 4200 0 0 {name=lmnref2a_18 lab=vbn}
+C {lab_pin.sym} 1300 4230 0 1 {name=lmnref2a_19 lab=nr3}
+C {lab_pin.sym} 1300 4200 0 1 {name=lmnref2a_20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4200 0 0 {name=MNref2b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 4170 0 1 {name=lmnref2b_21 lab=nr3}
+C {lab_pin.sym} 1580 4200 0 0 {name=lmnref2b_22 lab=vbn}
+C {lab_pin.sym} 1620 4230 0 1 {name=lmnref2b_23 lab=vss}
+C {lab_pin.sym} 1620 4200 0 1 {name=lmnref2b_24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4200 0 0 {name=MNref2c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 4170 0 1 {name=lmnref2c_25 lab=vbn}
+C {lab_pin.sym} 1900 4200 0 0 {name=lmnref2c_26 lab=vbn}
+C {lab_pin.sym} 1940 4230 0 1 {name=lmnref2c_27 lab=nr4}
+C {lab_pin.sym} 1940 4200 0 1 {name=lmnref2c_28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 4200 0 0 {name=MNref2d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 4170 0 1 {name=lmnref2d_29 lab=nr4}
+C {lab_pin.sym} 2220 4200 0 0 {name=lmnref2d_30 lab=vbn}
+C {lab_pin.sym} 2260 4230 0 1 {name=lmnref2d_31 lab=vss}
+C {lab_pin.sym} 2260 4200 0 1 {name=lmnref2d_32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MNblm0a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4470 0 1 {name=lmnblm0a_33 lab=nblp}
+C {lab_pin.sym} -20 4500 0 0 {name=lmnblm0a_34 lab=vbn}
+C {lab_pin.sym} 20 4530 0 1 {name=lmnblm0a_35 lab=nbm01}
+C {lab_pin.sym} 20 4500 0 1 {name=lmnblm0a_36 lab=vss}
+T {baseline feed, 3 by 3 units of the vbn diode, about 1 uA} -60 4560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4500 0 0 {name=MNblm0b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4470 0 1 {name=lmnblm0b_37 lab=nbm01}
+C {lab_pin.sym} 300 4500 0 0 {name=lmnblm0b_38 lab=vbn}
+C {lab_pin.sym} 340 4530 0 1 {name=lmnblm0b_39 lab=nbm02}
+C {lab_pin.sym} 340 4500 0 1 {name=lmnblm0b_40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4500 0 0 {name=MNblm0c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 4470 0 1 {name=lmnblm0c_41 lab=nbm02}
+C {lab_pin.sym} 620 4500 0 0 {name=lmnblm0c_42 lab=vbn}
+C {lab_pin.sym} 660 4530 0 1 {name=lmnblm0c_43 lab=vss}
+C {lab_pin.sym} 660 4500 0 1 {name=lmnblm0c_44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4500 0 0 {name=MNblm1a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4470 0 1 {name=lmnblm1a_45 lab=nblp}
+C {lab_pin.sym} 940 4500 0 0 {name=lmnblm1a_46 lab=vbn}
+C {lab_pin.sym} 980 4530 0 1 {name=lmnblm1a_47 lab=nbm11}
+C {lab_pin.sym} 980 4500 0 1 {name=lmnblm1a_48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4500 0 0 {name=MNblm1b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 4470 0 1 {name=lmnblm1b_49 lab=nbm11}
+C {lab_pin.sym} 1260 4500 0 0 {name=lmnblm1b_50 lab=vbn}
+C {lab_pin.sym} 1300 4530 0 1 {name=lmnblm1b_51 lab=nbm12}
+C {lab_pin.sym} 1300 4500 0 1 {name=lmnblm1b_52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4500 0 0 {name=MNblm1c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 4470 0 1 {name=lmnblm1c_53 lab=nbm12}
+C {lab_pin.sym} 1580 4500 0 0 {name=lmnblm1c_54 lab=vbn}
+C {lab_pin.sym} 1620 4530 0 1 {name=lmnblm1c_55 lab=vss}
+C {lab_pin.sym} 1620 4500 0 1 {name=lmnblm1c_56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4500 0 0 {name=MNblm2a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 4470 0 1 {name=lmnblm2a_57 lab=nblp}
+C {lab_pin.sym} 1900 4500 0 0 {name=lmnblm2a_58 lab=vbn}
+C {lab_pin.sym} 1940 4530 0 1 {name=lmnblm2a_59 lab=nbm21}
+C {lab_pin.sym} 1940 4500 0 1 {name=lmnblm2a_60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 4500 0 0 {name=MNblm2b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 4470 0 1 {name=lmnblm2b_61 lab=nbm21}
+C {lab_pin.sym} 2220 4500 0 0 {name=lmnblm2b_62 lab=vbn}
+C {lab_pin.sym} 2260 4530 0 1 {name=lmnblm2b_63 lab=nbm22}
+C {lab_pin.sym} 2260 4500 0 1 {name=lmnblm2b_64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 4500 0 0 {name=MNblm2c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 4470 0 1 {name=lmnblm2c_65 lab=nbm22}
+C {lab_pin.sym} 2540 4500 0 0 {name=lmnblm2c_66 lab=vbn}
+C {lab_pin.sym} 2580 4530 0 1 {name=lmnblm2c_67 lab=vss}
+C {lab_pin.sym} 2580 4500 0 1 {name=lmnblm2c_68 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPbld l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 1 {name=lmpbld_69 lab=vdd}
+C {lab_pin.sym} -20 4800 0 0 {name=lmpbld_70 lab=nblp}
+C {lab_pin.sym} 20 4830 0 1 {name=lmpbld_71 lab=nblp}
+C {lab_pin.sym} 20 4800 0 1 {name=lmpbld_72 lab=vdd}
+T {baseline mirror in strong inversion, so its own mismatch stays near 0.4%} -60 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 4800 0 0 {name=MPblo l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 4770 0 1 {name=lmpblo_73 lab=vdd}
+C {lab_pin.sym} 300 4800 0 0 {name=lmpblo_74 lab=nblp}
+C {lab_pin.sym} 340 4830 0 1 {name=lmpblo_75 lab=vbl}
+C {lab_pin.sym} 340 4800 0 1 {name=lmpblo_76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 4800 0 0 {name=MPpdl l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 4770 0 1 {name=lmppdl_77 lab=vdd}
+C {lab_pin.sym} 620 4800 0 0 {name=lmppdl_78 lab=pdb}
+C {lab_pin.sym} 660 4830 0 1 {name=lmppdl_79 lab=nblp}
+C {lab_pin.sym} 660 4800 0 1 {name=lmppdl_80 lab=vdd}
+T {off in power-down} 580 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4800 0 0 {name=MNbl l=25u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4770 0 1 {name=lmnbl_81 lab=vbl}
+C {lab_pin.sym} 940 4800 0 0 {name=lmnbl_82 lab=vbl}
+C {lab_pin.sym} 980 4830 0 1 {name=lmnbl_83 lab=vss}
+C {lab_pin.sym} 980 4800 0 1 {name=lmnbl_84 lab=vss}
+T {baseline diode, 0.43 V at tt, 60 um2 for 0.5 mV of offset} 900 4860 0 0 0.2 0.2 {}
