@@ -86,8 +86,8 @@ T {sink, short for gm into the sh load} 1160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=Cc model=cap_cmim w=15.22u l=15.22u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l43 lab=d2}
 C {lab_pin.sym} 900 -70 0 0 {name=l44 lab=nz}
-T {Miller 0.35 pF, about 60 degrees with the sh load} 920 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rz w=0.5e-6 l=38.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 0.35 pF} 920 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=Rz w=0.5e-6 l=38.9u model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 900 70 0 0 {name=l45 lab=nz}
 C {lab_pin.sym} 900 130 0 0 {name=l46 lab=out}
-T {zero nulling 20 kohm, above 1/gm of M6} 920 80 0 0 0.2 0.2 {}
+T {Rz 100 kohm, left-half-plane zero near the 6 MHz crossing, 65 degrees with the channel load} 920 80 0 0 0.2 0.2 {}
