@@ -31,6 +31,8 @@ xwdout dout vss cparasitic C=2f
 xlatch dout clr pd hit vdd vss latch
 chit hit vss 50f
 
+* switch to gear, because trapezoidal steps of 5 ns across the 1 ns edges flip the latch at random
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(dout) v(clr) v(pd) v(hit) v(xlatch.setn) i(vdd)
