@@ -13,8 +13,12 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
+CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc latch_edge core_step core_dc \
+  csa_loop shaper_loop tbuf_loop fe55
 
-.PHONY: all netlists venv test clean-netlists pytest signoff clean
+.PHONY: all netlists venv test clean-netlists pytest signoff crossings clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -57,6 +61,10 @@ signoff: netlists venv
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# run each block's shortest bench at the crossings of its ranges; CI does not run this
+crossings: netlists venv
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
 clean:
 	rm -rf build
