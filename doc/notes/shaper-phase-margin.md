@@ -5,3 +5,5 @@ The shaper's two-stage amplifier had 38.96 degrees of phase margin at tt, 42.26 
 Rz is now 100 kohm (the same strip with four bends), which places a left-half-plane zero near the crossing. Cc, the currents and the sizes are unchanged. The margin is now 68.5 degrees at tt, 71.6 at slow_cold and 64.7 at fast_hot, with 18.6 to 23.6 dB of gain margin. With 200 fF more on `sh` (a larger discriminator pair) the margin would still be about 59 degrees at fast_hot (one-off run of the same bench with the extra load).
 
 The pulse hardly moves. At tt the sensitivity went from 494.75 to 493.04 mV/fC (`gain`) and the peaking time of a 1640 e step from 895.9 to 897.7 ns (`shaper_step`).
+
+Over the three corners the channel gives 451 to 500 mV/fC (`gain`), no false hit under supply ripple (`ripple`) and a time walk of 190 to 254 ns (`walk`), all on the schematic.
