@@ -62,7 +62,7 @@ signoff: netlists venv
 	  signoff run $$config || exit 1; \
 	done
 
-# run each block's shortest bench at the crossings of its ranges; CI does not run this
+# run each block's shortest bench at the crossings of its ranges, outside CI
 crossings: netlists venv
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
