@@ -1,4 +1,4 @@
-* core trip points and hysteresis
+* core trip points, code steps and hysteresis
 .param code=16
 
 * supplies and bench stand-ins for the bias block
@@ -30,50 +30,64 @@ rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
-* core with its wire loads
+* core with the wire loads of its ports
 xcore sh vth trim0 trim1 trim2 trim3 trim4 dout vbp vunit vhys vddcore vss core
 xcwsh sh vss cparasitic C=10f
 xcwdout dout vss cparasitic C=2f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl2=200
 .control
 set num_threads=1
 save v(dout) v(vdd)
+let trips = vector(32)
 
-* find the rising trip of VTH for each code, coarse then fine, always sweeping upward
-foreach code 0 15 16 17 31
-  echo "core_dc: code $code"
-  alterparam code=$code
+* find the rising trip of VTH for every code, coarse then fine, always sweeping upward
+* The fine sweep starts 6 mV below the coarse trip, three times the hysteresis, so that
+* its first operating point is on the low branch.
+let code = 0
+while code < 32
+  alterparam code=$&code
   reset
-  dc vvth 0.40 0.50 0.5m
+  dc vvth 0.30 0.60 1m
   let ratio = v(dout)/v(vdd)
   meas dc coarse when ratio=0.5 rise=1
-  let fine_start = coarse - 5e-3
+  let fine_start = coarse - 6e-3
   let fine_stop = coarse + 1.5e-3
   dc vvth $&fine_start $&fine_stop 20u
   let ratio = v(dout)/v(vdd)
   meas dc trip when ratio=0.5 rise=1
-  set trip_$code = "$&trip"
-  echo "trip_{$code}_v = $&trip"
+  let trips[code] = trip
+  echo "core_dc: code $&code trip $&trip V"
+  let code = code + 1
 end
 
 * sweep down from above the rising trip at code 16 for the falling trip
 alterparam code=16
 reset
-let down_start = $trip_16 + 3e-3
-let down_stop = $trip_16 - 6e-3
+let down_start = trips[16] + 3e-3
+let down_stop = trips[16] - 6e-3
 dc vvth $&down_start $&down_stop -20u
 let ratio = v(dout)/v(vdd)
 meas dc release when ratio=0.5 fall=1
 
-let lsb_mv = 1e3*($trip_31 - $trip_0)/31
-let step_16_mv = 1e3*($trip_17 - $trip_16)
-let step_15_mv = 1e3*($trip_16 - $trip_15)
-let hyst_mv = 1e3*($trip_16 - release)
-let centre_16_mv = 1e3*(0.5*($trip_16 + release) - 0.45)
+* steps between adjacent codes
+let steps_mv = 1e3*(trips[1,31] - trips[0,30])
+let max_step_mv = vecmax(abs(steps_mv))
+let min_step_mv = vecmin(steps_mv)
+let lsb_mv = 1e3*(trips[31] - trips[0])/31
+let step_15_mv = steps_mv[15]
+let hyst_mv = 1e3*(trips[16] - release)
+let centre_16_mv = 1e3*(0.5*(trips[16] + release) - 0.45)
+let trip_0_v = trips[0]
+let trip_16_v = trips[16]
+let trip_31_v = trips[31]
+echo "trip_0_v = $&trip_0_v"
+echo "trip_16_v = $&trip_16_v"
+echo "trip_31_v = $&trip_31_v"
 echo "lsb_mv = $&lsb_mv"
 echo "step_15_mv = $&step_15_mv"
-echo "step_16_mv = $&step_16_mv"
+echo "min_step_mv = $&min_step_mv"
+echo "max_step_mv = $&max_step_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "centre_16_mv = $&centre_16_mv"
 .endc
