@@ -13,8 +13,10 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv test clean-netlists pytest signoff clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -35,6 +37,17 @@ build/netlist/%.spice: xschem/%.sch
 
 build/netlist/core.spice: xschem/disc.sch xschem/disc.sym xschem/tdac.sch xschem/tdac.sym
 
+# draw the core (discriminator and trim DAC) from its Magic script, every time
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s build/gds/core.gds || { echo "layout of core was not written"; exit 1; }
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png
+
 # install the Python package and its test tools
 venv: $(VENV)/installed
 
@@ -44,7 +57,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # build everything, run the Python tests, then sign off every configuration
-test: clean-netlists netlists venv pytest signoff
+test: clean-netlists netlists venv layout pytest signoff
 
 clean-netlists:
 	rm -rf build/netlist
@@ -52,7 +65,7 @@ clean-netlists:
 pytest: venv
 	python3 -m pytest -v tests
 
-signoff: netlists venv
+signoff: netlists venv layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
