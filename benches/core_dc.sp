@@ -13,9 +13,11 @@ ihys vdd vhys 10n
 xmhys vhys vhys vss vss sg13_lv_nmos w=1u l=8u ng=1
 
 * shaper output at its baseline, threshold through 10 kohm
+* The ramp is zero at the operating point, so it leaves the DC sweeps alone.
 vsh sh_source vss 0.45
 rsh sh_source sh 1k
-vvth vth_source vss 0.45
+vvth vth_dc vss 0.45
+vramp vth_source vth_dc pwl(0 0 20u 0 920u -9m)
 rvth vth_source vth 10k
 
 * trim word through 1 kohm
@@ -61,14 +63,17 @@ while code < 32
   let code = code + 1
 end
 
-* sweep down from above the rising trip at code 16 for the falling trip
+* Ramp VTH down 9 mV in 900 us from above the rising trip at code 16 for the falling
+* trip. A DC sweep downward has no solution near the fold and fell back to transient
+* operating points there.
 alterparam code=16
 reset
-let down_start = trips[16] + 3e-3
-let down_stop = trips[16] - 6e-3
-dc vvth $&down_start $&down_stop -20u
+let ramp_top = trips[16] + 3e-3
+alter vvth $&ramp_top
+save v(dout) v(vdd) v(vth_source)
+tran 0.5u 920u
 let ratio = v(dout)/v(vdd)
-meas dc release when ratio=0.5 fall=1
+meas tran release find v(vth_source) when ratio=0.5 fall=1
 
 * steps between adjacent codes
 let steps_mv = 1e3*(trips[1,31] - trips[0,30])

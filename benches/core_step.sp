@@ -30,7 +30,7 @@ rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
-* core with its wire loads
+* core with the wire loads of its ports
 xcore sh vth trim0 trim1 trim2 trim3 trim4 dout vbp vunit vhys vddcore vss core
 xcwsh sh vss cparasitic C=10f
 xcwdout dout vss cparasitic C=2f
