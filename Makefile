@@ -17,8 +17,10 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
 CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc latch_edge core_step core_dc \
   csa_loop shaper_loop tbuf_loop fe55
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv test clean-netlists pytest signoff crossings clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -39,6 +41,17 @@ build/netlist/%.spice: xschem/%.sch
 
 build/netlist/core.spice: xschem/disc.sch xschem/disc.sym xschem/tdac.sch xschem/tdac.sym
 
+# draw the core (discriminator and trim DAC) from its Magic script, every time
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s build/gds/core.gds || { echo "layout of core was not written"; exit 1; }
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png
+
 # install the Python package and its test tools
 venv: $(VENV)/installed
 
@@ -48,7 +61,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # build everything, run the Python tests, then sign off every configuration
-test: clean-netlists netlists venv pytest signoff
+test: clean-netlists netlists venv layout pytest signoff
 
 clean-netlists:
 	rm -rf build/netlist
@@ -56,7 +69,7 @@ clean-netlists:
 pytest: venv
 	python3 -m pytest -v tests
 
-signoff: netlists venv
+signoff: netlists venv layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
