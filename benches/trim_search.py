@@ -15,7 +15,7 @@ SENS_CHARGE_E = 1640
 
 # Global threshold, common to every sample: the typical baseline less 600 e at the typical
 # sensitivity. It only moves the mean; the dispersion rows judge the spread about it.
-VTH_SET = 0.3822
+VTH_SET = 0.3797
 
 COARSE_SPAN = 0.04
 COARSE_STEP = 2.5e-3
@@ -57,7 +57,7 @@ def subckt_body(text, name):
 
 
 def core_is_schematic(netlist):
-    """True when the simulated core is the xschem netlist, not an extracted layout."""
+    """True when the simulated core is the xschem netlist, not the drawn core's extraction."""
     schematic = ROOT / "build" / "netlist" / "core.spice"
     if not schematic.is_file():
         raise FigureError(f"no schematic netlist at {schematic}")
@@ -137,6 +137,16 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
 
+    # Refuse a schematic core, because the trimmed dispersion is taken on the extracted core.
+    try:
+        schematic = core_is_schematic(netlist)
+    except FigureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    if schematic:
+        print("trim: the channel netlist holds the core's schematic, not its extracted layout", file=sys.stderr)
+        return 1
+
     deck_path = folder / "trim.sp"
     log_path = folder / "trim.log"
     deck_path.write_text(deck(header, netlist, vdd))
@@ -157,7 +167,6 @@ def main():
             threshold_e(trip_point(text, values, code), VTH_SET, volts_per_electron) for code in range(CODES)
         ]
         code = pick_code(thresholds, TARGET_E)
-        schematic = core_is_schematic(netlist)
     except (FigureError, TrimInputError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
