@@ -32,6 +32,9 @@ let out_v = v(out)
 let fold_v = v(xcsa.fold)
 let vpsrc_v = v(vpsrc)
 let vfb_v = v(vfb)
+let replica_offset_mv = (v(xbias.detr) - v(det))*1e3
+let mfr_vds_mv = (v(xbias.dr) - v(xbias.detr))*1e3
+let mfr_pa = @n.xbias.xmfr.nsg13_lv_nmos[ids]*1e12
 echo "ig_pa = $&ig_pa"
 echo "mf_forward_pa = $&mf_forward_pa"
 echo "mf_margin = $&mf_margin"
@@ -41,5 +44,8 @@ echo "out_v = $&out_v"
 echo "fold_v = $&fold_v"
 echo "vpsrc_v = $&vpsrc_v"
 echo "vfb_v = $&vfb_v"
+echo "replica_offset_mv = $&replica_offset_mv"
+echo "mfr_vds_mv = $&mfr_vds_mv"
+echo "mfr_pa = $&mfr_pa"
 .endc
 .end
