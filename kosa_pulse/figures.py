@@ -160,3 +160,89 @@ def noise_terms(summary, rules):
             terms[term] = terms.get(term, 0.0) + total**2
     return {term: math.sqrt(power) for term, power in terms.items()}
 
+
+
+def tian_loop_gain(a, b, c, d):
+    """Loop gain from the two AC runs of a Tian probe.
+
+    The probe is a 0 V source from the feedback node (+) to the driving node (-)
+    and a current source into the driving node. a and b are the driving node's
+    voltage and the current from it into the feedback side with the voltage
+    source driven; c and d are the same with the current source driven. A
+    negative feedback loop gives a positive loop gain at low frequency.
+    """
+    a, b, c, d = (np.asarray(x, dtype=complex) for x in (a, b, c, d))
+    if not a.shape == b.shape == c.shape == d.shape:
+        raise FigureError("probe vectors differ in length")
+    x = 2 * (a * d - b * c) - a + d
+    return x / (1 - x)
+
+
+def _log_crossing(freq, values, level, i):
+    """Frequency where values pass level between points i and i + 1, linear in log frequency."""
+    f0, f1 = math.log10(freq[i]), math.log10(freq[i + 1])
+    v0, v1 = values[i], values[i + 1]
+    return 10 ** (f0 + (level - v0) * (f1 - f0) / (v1 - v0))
+
+
+def phase_margin(freq, loop):
+    """Phase margin at the worst unity crossing, and the gain margin where the phase reaches -180.
+
+    Returns a dict with pm_deg, fc_hz, dc_loop_db and, where the phase passes -180
+    degrees above the last crossing, gm_db. Raises FigureError for a loop that is
+    not negative feedback at the lowest frequency, starts below unity gain, or
+    never crosses unity in the sweep.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 3:
+        raise FigureError("loop gain needs three or more frequencies, each with one value")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise FigureError("loop gain or frequency is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise FigureError("frequencies must be positive and rising")
+    if np.any(loop == 0):
+        raise FigureError("loop gain is zero at some frequency")
+
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise FigureError(f"phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, not negative feedback")
+    if gain_db[0] <= 0:
+        raise FigureError(f"loop gain at {freq[0]:.3g} Hz is {gain_db[0]:.1f} dB, below unity")
+    if gain_db[-1] >= 0:
+        raise FigureError(f"loop gain at {freq[-1]:.3g} Hz is {gain_db[-1]:.1f} dB, no unity crossing")
+
+    crossings = [i for i in range(freq.size - 1) if (gain_db[i] >= 0) != (gain_db[i + 1] >= 0)]
+    margins = []
+    for i in crossings:
+        fc = _log_crossing(freq, gain_db, 0.0, i)
+        phase_fc = float(np.interp(math.log10(fc), np.log10(freq), phase))
+        margins.append((180 + phase_fc, fc))
+    pm_deg, fc_hz = min(margins)
+    figures = {"pm_deg": pm_deg, "fc_hz": fc_hz, "dc_loop_db": float(gain_db[0])}
+
+    last = crossings[-1]
+    turns = [i for i in range(last, freq.size - 1) if phase[i] > -180 >= phase[i + 1]]
+    if turns:
+        f180 = _log_crossing(freq, phase, -180.0, turns[0])
+        figures["gm_db"] = -float(np.interp(math.log10(f180), np.log10(freq), gain_db))
+    return figures
+
+
+def read_table(text, columns):
+    """Scale and complex columns of an ngspice wrdata table with a header and a single scale."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise FigureError("table is empty")
+    expected = ["frequency"] + [name for name in columns for _ in range(2)]
+    if rows[0] != expected:
+        raise FigureError(f"table header is {' '.join(rows[0])}, expected {' '.join(expected)}")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError as error:
+        raise FigureError(f"table holds a word that is not a number: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(expected):
+        raise FigureError(f"table needs three or more rows of {len(expected)} columns")
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(columns))]

@@ -13,10 +13,13 @@ from kosa_pulse.figures import (
     inl_pct,
     noise_summary,
     noise_terms,
+    phase_margin,
     power_uw,
+    read_table,
     read_values,
     rising_edges,
     sensitivity_mv_fc,
+    tian_loop_gain,
     walk_ns,
 )
 
@@ -126,6 +129,15 @@ def ripple(text, folder=None):
     return figures
 
 
+def replica_loop(text, folder=None):
+    probe = Path(folder) / "replica_probe.txt"
+    if not probe.is_file():
+        raise FigureError(f"no probe table at {probe}")
+    columns = ("follower_v", "probe_i", "follower_v_iinj", "probe_i_iinj")
+    freq, vectors = read_table(probe.read_text(errors="replace"), columns)
+    return phase_margin(freq, tian_loop_gain(*vectors))
+
+
 BENCHES = {
     "fe55": fe55,
     "wake": wake,
@@ -135,6 +147,7 @@ BENCHES = {
     "walk": walk,
     "power": power,
     "ripple": ripple,
+    "replica_loop": replica_loop,
 }
 
 
