@@ -12,32 +12,54 @@ vdc vdd_dc 0 {vdd}
 vvdd vdd vdd_dc pulse({-ripple_pp/2} {ripple_pp/2} 0 1n 1n 99n 200n)
 
 .control
-* measure this run's own pulse height on a quiet supply, threshold far below
+* measure this run's own sensitivity on a quiet supply, threshold far below
 tran 5n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
-let amp = base - low
-let vth_600 = base - amp * 600 / 1640
-echo "vth_600_v = $&vth_600"
-set vth_600_set = $&vth_600
-
-* ripple from power-up, window from 5 to 25 us, clear at 26 us, control pulse at 28 us
-alterparam ripple_pp = 20m
-alterparam q_e = 800
-alterparam t_pulse = 28u
-alterparam t_clr2 = 26u
-reset
-alter vvth dc = $vth_600_set
-tran 5n 33u
+let volts_per_e = (base - low)/1640
+echo "volts_per_e = $&volts_per_e"
+set volts_per_e_set = $&volts_per_e
+meas tran vdd_quiet find v(vdd) at=7.9u
+let half = vdd_quiet/2
+set half_set = $&half
+let sweep_lo = base - 0.08
+let sweep_hi = base + 0.08
+set sweep_lo_set = $&sweep_lo
+set sweep_hi_set = $&sweep_hi
 let window_start_s = 5u
 let window_stop_s = 25u
 echo "window_start_s = $&window_start_s"
 echo "window_stop_s = $&window_stop_s"
-meas tran vdd_avg avg v(vdd) from=5u to=25u
-echo "vdd_v = $&vdd_avg"
-meas tran window_end_hit_v find v(hit) at=25u
-meas tran control_before_v find v(hit) at=27.9u
-meas tran control_after_v find v(hit) at=33u
-wrdata ripple_dout.txt v(xdut.dout)
+
+foreach code 0 16 31
+  * find the trip point of VTH with sh at rest on a quiet supply
+  alterparam trim_code = $code
+  alterparam ripple_pp = 0
+  alterparam q_e = 1640
+  alterparam t_pulse = 8u
+  alterparam t_clr2 = 100u
+  reset
+  dc vvth $sweep_lo_set $sweep_hi_set 0.25m
+  meas dc trip when v(xdut.dout)=$half_set rise=1
+  let vth_600 = trip - 600*$volts_per_e_set
+  echo "trip_v_c$code = $&trip"
+  set vth_set = $&vth_600
+
+  * ripple from power-up, window from 5 to 25 us, clear at 26 us, control pulse at 28 us
+  alterparam ripple_pp = 20m
+  alterparam q_e = 800
+  alterparam t_pulse = 28u
+  alterparam t_clr2 = 26u
+  reset
+  alter vvth dc = $vth_set
+  tran 5n 33u
+  meas tran vdd_avg avg v(vdd) from=5u to=25u
+  meas tran control_before_v find v(hit) at=27.9u
+  meas tran control_after_v find v(hit) at=33u
+  echo "vdd_v_c$code = $&vdd_avg"
+  echo "control_before_v_c$code = $&control_before_v"
+  echo "control_after_v_c$code = $&control_after_v"
+  wrdata ripple_dout_c$code v(xdut.dout)
+end
 .endc
 .end

@@ -246,3 +246,18 @@ def read_table(text, columns):
     if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(expected):
         raise FigureError(f"table needs three or more rows of {len(expected)} columns")
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(columns))]
+
+
+def worst(values, lowest):
+    """The lowest or highest of a bench's per-code figures, which must not be empty."""
+    values = list(values)
+    if not values:
+        raise FigureError("no per-code figures to take the worst of")
+    return min(values) if lowest else max(values)
+
+
+def baseline_shift_e(rest_before_v, rest_after_v, volts_per_e):
+    """Magnitude of the move of a rest level, in electrons at the run's own sensitivity."""
+    if volts_per_e <= 0:
+        raise FigureError(f"sensitivity must be positive, got {volts_per_e}")
+    return abs(rest_after_v - rest_before_v) / volts_per_e

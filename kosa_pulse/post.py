@@ -8,6 +8,7 @@ import numpy as np
 
 from kosa_pulse.figures import (
     FigureError,
+    baseline_shift_e,
     enc_e,
     hit,
     inl_pct,
@@ -21,9 +22,11 @@ from kosa_pulse.figures import (
     sensitivity_mv_fc,
     tian_loop_gain,
     walk_ns,
+    worst,
 )
 
 LINEARITY_CHARGES_E = (330, 660, 1000, 1640, 2000, 2640, 3300)
+CODES = (0, 16, 31)
 
 
 def fe55(text, folder=None):
@@ -37,11 +40,17 @@ def fe55(text, folder=None):
 
 
 def wake(text, folder=None):
-    values = read_values(text, ["hit_before_v", "hit_after_v", "vdd_v", "sh_drift_mv"])
-    return {
-        "hit": hit(values["hit_before_v"], values["hit_after_v"], values["vdd_v"]),
-        "sh_drift_mv": values["sh_drift_mv"],
-    }
+    per_code = ("hit_before_v", "hit_after_v", "vdd_v", "sh_drift_mv")
+    values = read_values(text, [f"{name}_c{code}" for code in CODES for name in per_code])
+    figures = {}
+    for code in CODES:
+        figures[f"hit_c{code}"] = hit(
+            values[f"hit_before_v_c{code}"], values[f"hit_after_v_c{code}"], values[f"vdd_v_c{code}"]
+        )
+    figures["hit"] = worst((figures[f"hit_c{code}"] for code in CODES), lowest=True)
+    drifts = [values[f"sh_drift_mv_c{code}"] for code in CODES]
+    figures["sh_drift_mv"] = worst(drifts, lowest=False) if max(drifts) >= -min(drifts) else worst(drifts, lowest=True)
+    return figures
 
 
 def gain(text, folder=None):
@@ -108,24 +117,50 @@ def power(text, folder=None):
 
 
 def ripple(text, folder=None):
-    values = read_values(
-        text, ["window_start_s", "window_stop_s", "vdd_v", "control_before_v", "control_after_v"]
-    )
-    waveform = Path(folder) / "ripple_dout.txt"
-    if not waveform.is_file():
-        raise FigureError(f"no waveform at {waveform}")
-    data = np.loadtxt(waveform)
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise FigureError(f"{waveform} does not hold time and dout columns")
-    edges = rising_edges(
-        data[:, 0], data[:, 1], values["vdd_v"] / 2, values["window_start_s"], values["window_stop_s"]
-    )
-    control = hit(values["control_before_v"], values["control_after_v"], values["vdd_v"])
-    figures = {"control_hit": control}
-    if control:
+    per_code = ("vdd_v", "control_before_v", "control_after_v")
+    names = ["window_start_s", "window_stop_s"] + [f"{name}_c{code}" for code in CODES for name in per_code]
+    values = read_values(text, names)
+    figures = {}
+    edges = 0
+    for code in CODES:
+        waveform = Path(folder) / f"ripple_dout_c{code}"
+        if not waveform.is_file():
+            raise FigureError(f"no waveform at {waveform}")
+        data = np.loadtxt(waveform)
+        if data.ndim != 2 or data.shape[1] < 2:
+            raise FigureError(f"{waveform} does not hold time and dout columns")
+        vdd = values[f"vdd_v_c{code}"]
+        count = rising_edges(data[:, 0], data[:, 1], vdd / 2, values["window_start_s"], values["window_stop_s"])
+        figures[f"false_hits_c{code}"] = count
+        figures[f"control_hit_c{code}"] = hit(
+            values[f"control_before_v_c{code}"], values[f"control_after_v_c{code}"], vdd
+        )
+        edges += count
+    figures["control_hit"] = worst((figures[f"control_hit_c{code}"] for code in CODES), lowest=True)
+    if figures["control_hit"]:
         figures["false_hits"] = edges
     else:
-        print("control pulse did not set HIT, so false_hits is not printed", file=sys.stderr)
+        print("a control pulse did not set HIT, so false_hits is not printed", file=sys.stderr)
+    return figures
+
+
+def twopulse(text, folder=None):
+    names = ["volts_per_e", "vdd_v"]
+    per_code = ("sh_before1_v", "sh_before2_v", "hit_before2_v", "hit_after2_v", "vfb_max_v", "vfb_min_v")
+    names += [f"{name}_c{code}" for code in CODES for name in per_code]
+    values = read_values(text, names)
+    figures = {}
+    for code in CODES:
+        figures[f"hit2_c{code}"] = hit(
+            values[f"hit_before2_v_c{code}"], values[f"hit_after2_v_c{code}"], values["vdd_v"]
+        )
+        figures[f"shift_e_c{code}"] = baseline_shift_e(
+            values[f"sh_before1_v_c{code}"], values[f"sh_before2_v_c{code}"], values["volts_per_e"]
+        )
+        figures[f"vfb_pp_mv_c{code}"] = 1e3 * (values[f"vfb_max_v_c{code}"] - values[f"vfb_min_v_c{code}"])
+    figures["hit2"] = worst((figures[f"hit2_c{code}"] for code in CODES), lowest=True)
+    figures["shift_e"] = worst((figures[f"shift_e_c{code}"] for code in CODES), lowest=False)
+    figures["vfb_pp_mv"] = worst((figures[f"vfb_pp_mv_c{code}"] for code in CODES), lowest=False)
     return figures
 
 
@@ -148,6 +183,7 @@ BENCHES = {
     "power": power,
     "ripple": ripple,
     "replica_loop": replica_loop,
+    "twopulse": twopulse,
 }
 
 

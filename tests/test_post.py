@@ -1,0 +1,121 @@
+"""Tests of the per-bench figures that take the worst of codes 0, 16 and 31."""
+
+import numpy as np
+import pytest
+
+from kosa_pulse import post
+from kosa_pulse.figures import FigureError, baseline_shift_e, worst
+
+
+def twopulse_log(shift_v, vfb_pp_v, hit_after_v):
+    """A two-pulse log with per-code shifts, vfb excursions and HIT levels after the second pulse."""
+    lines = ["volts_per_e = 8e-05", "vdd_v = 1.2"]
+    for code, shift, swing, after in zip(post.CODES, shift_v, vfb_pp_v, hit_after_v):
+        lines += [
+            f"sh_before1_v_c{code} = 0.43",
+            f"sh_before2_v_c{code} = {0.43 + shift}",
+            f"hit_before2_v_c{code} = 1e-7",
+            f"hit_after2_v_c{code} = {after}",
+            f"vfb_max_v_c{code} = {0.25 + swing}",
+            f"vfb_min_v_c{code} = 0.25",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def test_worst_picks_either_end_in_both_orders():
+    assert worst([3, 1, 2], lowest=True) == 1
+    assert worst([1, 3, 2], lowest=False) == 3
+    assert worst([2, 3, 1], lowest=True) == 1
+    with pytest.raises(FigureError):
+        worst([], lowest=True)
+
+
+def test_baseline_shift_known_answer_and_sign():
+    assert baseline_shift_e(0.430, 0.438, 8e-5) == pytest.approx(100.0)
+    assert baseline_shift_e(0.438, 0.430, 8e-5) == pytest.approx(100.0)
+    with pytest.raises(FigureError):
+        baseline_shift_e(0.43, 0.44, -8e-5)
+
+
+def test_twopulse_takes_the_worst_code_in_both_orders():
+    figures = post.twopulse(twopulse_log([8e-3, 12e-3, 4e-3], [0.2e-3, 0.5e-3, 0.1e-3], [1.2, 1.2, 1.2]))
+    print(f"twopulse figures: {figures}")
+    assert figures["shift_e"] == pytest.approx(150.0)
+    assert figures["vfb_pp_mv"] == pytest.approx(0.5)
+    assert figures["hit2"] == 1
+    figures = post.twopulse(twopulse_log([12e-3, 4e-3, 8e-3], [0.5e-3, 0.1e-3, 0.2e-3], [1.2, 0.0, 1.2]))
+    assert figures["shift_e"] == pytest.approx(150.0)
+    assert figures["vfb_pp_mv"] == pytest.approx(0.5)
+    assert figures["hit2"] == 0
+    assert figures["hit2_c16"] == 0
+
+
+def test_twopulse_shift_is_a_magnitude():
+    figures = post.twopulse(twopulse_log([-12e-3, 4e-3, 8e-3], [0.1e-3] * 3, [1.2] * 3))
+    assert figures["shift_e"] == pytest.approx(150.0)
+
+
+def test_twopulse_missing_code_fails():
+    text = twopulse_log([8e-3] * 3, [0.1e-3] * 3, [1.2] * 3)
+    text = "\n".join(line for line in text.splitlines() if not line.endswith("_c31 = 1.2"))
+    with pytest.raises(FigureError, match="missing"):
+        post.twopulse(text)
+
+
+def wake_log(after_v, drift_mv):
+    lines = []
+    for code, after, drift in zip(post.CODES, after_v, drift_mv):
+        lines += [
+            f"vdd_v_c{code} = 1.2",
+            f"hit_before_v_c{code} = 1e-7",
+            f"hit_after_v_c{code} = {after}",
+            f"sh_drift_mv_c{code} = {drift}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def test_wake_takes_the_lowest_hit_and_the_largest_drift():
+    figures = post.wake(wake_log([1.2, 1.2, 1.2], [0.3, -2.0, 1.0]))
+    assert figures["hit"] == 1
+    assert figures["sh_drift_mv"] == pytest.approx(-2.0)
+    figures = post.wake(wake_log([0.0, 1.2, 1.2], [2.0, -1.0, 0.3]))
+    assert figures["hit"] == 0
+    assert figures["sh_drift_mv"] == pytest.approx(2.0)
+
+
+def write_dout(folder, code, edges_in_window):
+    times = np.arange(0, 33e-6, 10e-9)
+    dout = np.zeros_like(times)
+    for k in range(edges_in_window):
+        start = 6e-6 + k * 2e-6
+        dout[(times >= start) & (times < start + 0.5e-6)] = 1.2
+    np.savetxt(folder / f"ripple_dout_c{code}", np.column_stack([times, dout]))
+
+
+def ripple_log(control_after_v):
+    lines = ["window_start_s = 5e-06", "window_stop_s = 25e-06"]
+    for code, after in zip(post.CODES, control_after_v):
+        lines += [f"vdd_v_c{code} = 1.2", f"control_before_v_c{code} = 1e-7", f"control_after_v_c{code} = {after}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ripple_adds_false_hits_over_codes(tmp_path):
+    for code, edges in zip(post.CODES, (0, 2, 1)):
+        write_dout(tmp_path, code, edges)
+    figures = post.ripple(ripple_log([1.2, 1.2, 1.2]), tmp_path)
+    assert figures["false_hits"] == 3
+    assert figures["false_hits_c16"] == 2
+
+
+def test_ripple_without_every_control_hit_prints_no_count(tmp_path):
+    for code in post.CODES:
+        write_dout(tmp_path, code, 0)
+    figures = post.ripple(ripple_log([1.2, 0.0, 1.2]), tmp_path)
+    assert figures["control_hit"] == 0
+    assert "false_hits" not in figures
+
+
+def test_ripple_missing_waveform_fails(tmp_path):
+    write_dout(tmp_path, 0, 0)
+    with pytest.raises(FigureError, match="no waveform"):
+        post.ripple(ripple_log([1.2, 1.2, 1.2]), tmp_path)
