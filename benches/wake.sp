@@ -4,7 +4,8 @@ kosa-pulse wake bench
 
 .param q_e=1640 t_clr=4u t_clr2=200u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
 .param start_level=1 t_ramp=1u
-.option method=gear reltol=1e-4
+* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold
+.option method=gear reltol=1e-4 itl2=400
 .save v(xdut.sh) v(xdut.dout) v(hit) v(vdd)
 
 vvdd vdd 0 pwl(0 {start_level*vdd} {t_ramp} {vdd})
