@@ -247,12 +247,12 @@ C {lab_pin.sym} 300 3300 0 0 {name=l329 lab=vgn}
 C {lab_pin.sym} 340 3330 0 1 {name=l330 lab=vpd}
 C {lab_pin.sym} 340 3300 0 1 {name=l331 lab=vss}
 T {gate reference one Vgs above vpd} 260 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3300 0 0 {name=MNres l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3300 0 0 {name=MNres l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3270 0 1 {name=l332 lab=vpd}
 C {lab_pin.sym} 620 3300 0 0 {name=l333 lab=vgn}
 C {lab_pin.sym} 660 3330 0 1 {name=l334 lab=vpsrc}
 C {lab_pin.sym} 660 3300 0 1 {name=l335 lab=vss}
-T {pseudo-resistor, about 10 Mohm with Cps} 580 3360 0 0 0.2 0.2 {}
+T {pseudo-resistor, about 18 Mohm at tt} 580 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3300 0 0 {name=MNbyp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3270 0 1 {name=l336 lab=vpd}
 C {lab_pin.sym} 940 3300 0 0 {name=l337 lab=hold}
