@@ -6,7 +6,7 @@ kosa-pulse two-pulse bench
 .param q2_e=1000 t_pulse2=18u
 * more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold
 .option method=gear reltol=1e-4 itl2=400
-.save v(xdut.sh) v(xdut.vfb) v(xdut.dout) v(hit) v(vdd)
+.save v(xdut.sh) v(xdut.vfb) v(xdut.vunit) v(xdut.dout) v(hit) v(vdd)
 
 vvdd vdd 0 {vdd}
 
@@ -53,12 +53,16 @@ foreach code 0 16 31
   meas tran hit_after2 find v(hit) at=22u
   meas tran vfb_max max v(xdut.vfb) from=8u to=18u
   meas tran vfb_min min v(xdut.vfb) from=8u to=18u
+  meas tran vunit_max max v(xdut.vunit) from=8u to=18u
+  meas tran vunit_min min v(xdut.vunit) from=8u to=18u
+  let vunit_pp_mv = 1e3*(vunit_max - vunit_min)
   echo "sh_before1_v_c$code = $&sh_before1"
   echo "sh_before2_v_c$code = $&sh_before2"
   echo "hit_before2_v_c$code = $&hit_before2"
   echo "hit_after2_v_c$code = $&hit_after2"
   echo "vfb_max_v_c$code = $&vfb_max"
   echo "vfb_min_v_c$code = $&vfb_min"
+  echo "vunit_pp_mv_c$code = $&vunit_pp_mv"
 end
 .endc
 .end

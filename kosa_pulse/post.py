@@ -146,7 +146,15 @@ def ripple(text, folder=None):
 
 def twopulse(text, folder=None):
     names = ["volts_per_e", "vdd_v"]
-    per_code = ("sh_before1_v", "sh_before2_v", "hit_before2_v", "hit_after2_v", "vfb_max_v", "vfb_min_v")
+    per_code = (
+        "sh_before1_v",
+        "sh_before2_v",
+        "hit_before2_v",
+        "hit_after2_v",
+        "vfb_max_v",
+        "vfb_min_v",
+        "vunit_pp_mv",
+    )
     names += [f"{name}_c{code}" for code in CODES for name in per_code]
     values = read_values(text, names)
     figures = {}
@@ -161,6 +169,7 @@ def twopulse(text, folder=None):
     figures["hit2"] = worst((figures[f"hit2_c{code}"] for code in CODES), lowest=True)
     figures["shift_e"] = worst((figures[f"shift_e_c{code}"] for code in CODES), lowest=False)
     figures["vfb_pp_mv"] = worst((figures[f"vfb_pp_mv_c{code}"] for code in CODES), lowest=False)
+    figures["vunit_pp_mv"] = worst((values[f"vunit_pp_mv_c{code}"] for code in CODES), lowest=False)
     return figures
 
 

@@ -18,6 +18,7 @@ def twopulse_log(shift_v, vfb_pp_v, hit_after_v):
             f"hit_after2_v_c{code} = {after}",
             f"vfb_max_v_c{code} = {0.25 + swing}",
             f"vfb_min_v_c{code} = 0.25",
+            f"vunit_pp_mv_c{code} = {code / 10}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -43,6 +44,7 @@ def test_twopulse_takes_the_worst_code_in_both_orders():
     assert figures["shift_e"] == pytest.approx(150.0)
     assert figures["vfb_pp_mv"] == pytest.approx(0.5)
     assert figures["hit2"] == 1
+    assert figures["vunit_pp_mv"] == pytest.approx(3.1)
     figures = post.twopulse(twopulse_log([12e-3, 4e-3, 8e-3], [0.5e-3, 0.1e-3, 0.2e-3], [1.2, 0.0, 1.2]))
     assert figures["shift_e"] == pytest.approx(150.0)
     assert figures["vfb_pp_mv"] == pytest.approx(0.5)

@@ -707,7 +707,7 @@ C {lab_pin.sym} 1620 7470 0 1 {name=l670 lab=vunit}
 C {lab_pin.sym} 1580 7500 0 0 {name=l671 lab=vunit}
 C {lab_pin.sym} 1620 7530 0 1 {name=l672 lab=vss}
 C {lab_pin.sym} 1620 7500 0 1 {name=l673 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 7800 0 0 {name=Cunit model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 7800 0 0 {name=Cunit model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 7770 0 0 {name=l674 lab=vunit}
 C {lab_pin.sym} 0 7830 0 0 {name=l675 lab=vss}
-T {0.6 pF to VSS only} -60 7860 0 0 0.2 0.2 {}
+T {2.4 pF to VSS only} -60 7860 0 0 0.2 0.2 {}
