@@ -133,10 +133,10 @@ C {lab_pin.sym} 300 900 0 0 {name=l76 lab=pdb}
 C {lab_pin.sym} 340 930 0 1 {name=l77 lab=vpd}
 C {lab_pin.sym} 340 900 0 1 {name=l78 lab=vdd}
 T {power-down pull-up} 260 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=Cps model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=Cps model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l91 lab=vpsrc}
 C {lab_pin.sym} 1600 930 0 0 {name=l92 lab=vdd}
-T {1.35 pF, filter pole far below 2 kHz} 1540 960 0 0 0.2 0.2 {}
+T {2.4 pF, filter pole near 4 kHz at tt} 1540 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPbyp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l93 lab=vpd}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=holdb}
