@@ -14,7 +14,7 @@ vvdd vdd vdd_dc pulse({-ripple_pp/2} {ripple_pp/2} 0 1n 1n 99n 200n)
 
 .control
 * measure this run's own sensitivity on a quiet supply, threshold far below
-tran 5n 14u
+tran 10n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
 let volts_per_e = (base - low)/1640
@@ -33,14 +33,20 @@ echo "window_start_s = $&window_start_s"
 echo "window_stop_s = $&window_stop_s"
 
 foreach code 0 16 31
-  * find the trip point of VTH with sh at rest on a quiet supply
+  * find the trip point of VTH with sh at rest on a quiet supply, coarse, then fine from below the hysteresis
   alterparam trim_code = $code
   alterparam ripple_pp = 0
   alterparam q_e = 1640
   alterparam t_pulse = 8u
   alterparam t_clr2 = 100u
   reset
-  dc vvth $sweep_lo_set $sweep_hi_set 0.25m
+  dc vvth $sweep_lo_set $sweep_hi_set 2m
+  meas dc coarse when v(xdut.dout)=$half_set rise=1
+  let fine_lo = coarse - 6m
+  let fine_hi = coarse + 1m
+  set fine_lo_set = $&fine_lo
+  set fine_hi_set = $&fine_hi
+  dc vvth $fine_lo_set $fine_hi_set 0.1m
   meas dc trip when v(xdut.dout)=$half_set rise=1
   let vth_600 = trip - 600*$volts_per_e_set
   echo "trip_v_c$code = $&trip"
@@ -53,7 +59,7 @@ foreach code 0 16 31
   alterparam t_clr2 = 26u
   reset
   alter vvth dc = $vth_set
-  tran 5n 33u
+  tran 10n 33u
   meas tran vdd_avg avg v(vdd) from=5u to=25u
   meas tran control_before_v find v(hit) at=27.9u
   meas tran control_after_v find v(hit) at=33u

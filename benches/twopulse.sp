@@ -18,7 +18,7 @@ iq2 det 0 pulse(0 {q2_e*1.602176634e-19/10n} {t_pulse2} 1n 1n 9n 1)
 alterparam q_e = 1640
 alterparam q2_e = 0
 reset
-tran 5n 14u
+tran 10n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
 let volts_per_e = (base - low)/1640
@@ -33,12 +33,18 @@ set sweep_lo_set = $&sweep_lo
 set sweep_hi_set = $&sweep_hi
 
 foreach code 0 16 31
-  * find the trip point of VTH with sh at rest, sweeping upward through the hysteresis
+  * find the trip point of VTH with sh at rest: a coarse sweep, then a fine one from below the hysteresis
   alterparam trim_code = $code
   alterparam q_e = 3300
   alterparam q2_e = 1000
   reset
-  dc vvth $sweep_lo_set $sweep_hi_set 0.25m
+  dc vvth $sweep_lo_set $sweep_hi_set 2m
+  meas dc coarse when v(xdut.dout)=$half_set rise=1
+  let fine_lo = coarse - 6m
+  let fine_hi = coarse + 1m
+  set fine_lo_set = $&fine_lo
+  set fine_hi_set = $&fine_hi
+  dc vvth $fine_lo_set $fine_hi_set 0.1m
   meas dc trip when v(xdut.dout)=$half_set rise=1
   let vth_600 = trip - 600*$volts_per_e_set
   echo "trip_v_c$code = $&trip"
@@ -46,7 +52,7 @@ foreach code 0 16 31
 
   * 3300 e, a clear, then 1000 e 10 us later at that code's own 600 e threshold
   alter vvth dc = $vth_set
-  tran 5n 22u
+  tran 10n 22u
   meas tran sh_before1 find v(xdut.sh) at=7.95u
   meas tran sh_before2 find v(xdut.sh) at=17.95u
   meas tran hit_before2 find v(hit) at=17.9u

@@ -12,7 +12,7 @@ vvdd vdd 0 pwl(0 {start_level*vdd} {t_ramp} {vdd})
 
 .control
 * measure the sensitivity of a settled channel, threshold far below
-tran 5n 14u
+tran 10n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
 let volts_per_e = (base - low)/1640
@@ -29,7 +29,7 @@ set sweep_lo_set = $&sweep_lo
 set sweep_hi_set = $&sweep_hi
 
 foreach code 0 16 31
-  * find the trip point of VTH with sh at rest, sweeping upward through the hysteresis
+  * find the trip point of VTH with sh at rest: a coarse sweep, then a fine one from below the hysteresis
   alterparam trim_code = $code
   alterparam start_level = 1
   alterparam pd_level = 0
@@ -38,7 +38,13 @@ foreach code 0 16 31
   alterparam q_e = 1640
   alterparam t_pulse = 8u
   reset
-  dc vvth $sweep_lo_set $sweep_hi_set 0.25m
+  dc vvth $sweep_lo_set $sweep_hi_set 2m
+  meas dc coarse when v(xdut.dout)=$half_set rise=1
+  let fine_lo = coarse - 6m
+  let fine_hi = coarse + 1m
+  set fine_lo_set = $&fine_lo
+  set fine_hi_set = $&fine_hi
+  dc vvth $fine_lo_set $fine_hi_set 0.1m
   meas dc trip when v(xdut.dout)=$half_set rise=1
   let vth_600 = trip - 600*$volts_per_e_set
   echo "trip_v_c$code = $&trip"
@@ -53,7 +59,7 @@ foreach code 0 16 31
   alterparam t_pulse = 60u
   reset
   alter vvth dc = $vth_set
-  tran 10n 66u
+  tran 20n 66u
   meas tran vdd_at_pulse find v(vdd) at=59.9u
   meas tran sh_at_clear_v find v(xdut.sh) at=55u
   meas tran hit_before_v find v(hit) at=59.9u
