@@ -4,8 +4,9 @@ kosa-pulse ripple bench
 
 .param q_e=1640 t_clr=4u t_clr2=100u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
 .param ripple_pp=0
-* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold
-.option method=gear reltol=1e-4 itl2=400
+* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold, and a tighter
+* truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot
+.option method=gear reltol=1e-4 itl2=400 trtol=2
 .save v(xdut.sh) v(xdut.dout) v(hit) v(vdd)
 
 * supply with a square wave of 1 ns edges on top

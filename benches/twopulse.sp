@@ -4,8 +4,9 @@ kosa-pulse two-pulse bench
 
 .param q_e=3300 t_clr=4u t_clr2=15u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
 .param q2_e=1000 t_pulse2=18u
-* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold
-.option method=gear reltol=1e-4 itl2=400
+* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold, and a tighter
+* truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot
+.option method=gear reltol=1e-4 itl2=400 trtol=2
 .save v(xdut.sh) v(xdut.vfb) v(xdut.vunit) v(xdut.dout) v(hit) v(vdd)
 
 vvdd vdd 0 {vdd}

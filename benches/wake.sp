@@ -4,8 +4,9 @@ kosa-pulse wake bench
 
 .param q_e=1640 t_clr=4u t_clr2=200u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
 .param start_level=1 t_ramp=1u
-* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold
-.option method=gear reltol=1e-4 itl2=400
+* more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold, and a tighter
+* truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot
+.option method=gear reltol=1e-4 itl2=400 trtol=2
 .save v(xdut.sh) v(xdut.dout) v(hit) v(vdd)
 
 vvdd vdd 0 pwl(0 {start_level*vdd} {t_ramp} {vdd})
@@ -59,7 +60,7 @@ foreach code 0 16 31
   alterparam t_pulse = 60u
   reset
   alter vvth dc = $vth_set
-  tran 20n 66u
+  tran 10n 66u
   meas tran vdd_at_pulse find v(vdd) at=59.9u
   meas tran sh_at_clear_v find v(xdut.sh) at=55u
   meas tran hit_before_v find v(hit) at=59.9u
