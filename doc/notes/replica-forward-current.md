@@ -14,7 +14,7 @@ The window for I_F is 3 (1 pA + I_G) to 14 pA at every corner and at 0, 27 and 7
 
 The replica copies one sixth of the CSA input branch: a 0.75 um / 1 um PMOS on `vpsrc`, one finger of M1 as the input device, one finger of M3 on `vcasp` that holds the replica fold at the CSA fold level, and a copy of the M5 sink. A 6 um x 6 um cap_cmim from the replica input to its fold damps that small loop. The replica source then sits 2.1 to 4.4 mV above `det` over corners.
 
-Mfr is thirty Mf fingers and takes about 100 pA from `vbp` through two mirrors of like devices: four vbp units in series into five 1 um / 4 um diode units, seven of those in series into ten 0.5 um / 2 um PMOS diode units, and ten of those in series into the replica drain. One 0.15 um / 4 um follower at about 350 nA, with a 16 um / 1 um sink that stays near saturation at the 30 mV gate level of fast_hot, shifts the drain down to the Mfr gate and keeps Mfr at 129 mV or more. Power-down pulls the replica drain low with a PMOS, which is reverse biased in operation and leaks nothing into it.
+Mfr is thirty Mf fingers and takes 68 to 100 pA from `vbp` through two mirrors of like devices: four vbp units in series into five 1 um / 4 um diode units, seven of those in series into ten 0.5 um / 2 um PMOS diode units, and ten of those in series into the replica drain. One 0.15 um / 4 um follower at about 350 nA, with a 16 um / 1 um sink that stays near saturation at the 30 mV gate level of fast_hot, shifts the drain down to the Mfr gate and keeps Mfr at 129 mV or more, which is 4.4 U_T at fast_hot and 70 C. Power-down pulls the replica drain low with a PMOS, which is reverse biased in operation and leaks nothing into it.
 
 | Corner | 0 C | 27 C | 70 C |
 |---|---|---|---|

@@ -13,8 +13,8 @@ Two matched followers remain: one drives the Mfr gate, the other drives `vfb`. D
 
 | Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
 |---|---|---|---|
-| tt | 27.2 us | 39.8 uA | 2.00 uA |
-| slow_cold | 15.1 us | 37.5 uA | 2.00 uA |
-| fast_hot | 19.1 us | 40.7 uA | 2.03 uA |
+| tt | 33.0 us | 39.8 uA | 2.00 uA |
+| slow_cold | 36.9 us | 37.5 uA | 2.00 uA |
+| fast_hot | 20.0 us | 40.7 uA | 2.03 uA |
 
-The figures are from `csa_wake` on the final schematic. The two followers have no trim, so the Vt mismatch of the pair (0.15 um / 4 um, about 7 mV one sigma) moves `vfb` against the replica gate, and I_F by about 20% per sigma.
+The figures are from `csa_wake` on the final schematic, with the 2.4 pF source filter described in the note on the source filter. The two followers have no trim, so the Vt mismatch of the pair (0.15 um / 4 um, about 7 mV one sigma) moves `vfb` against the replica gate, and I_F by about 20% per sigma.
