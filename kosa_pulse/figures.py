@@ -160,3 +160,17 @@ def noise_terms(summary, rules):
             terms[term] = terms.get(term, 0.0) + total**2
     return {term: math.sqrt(power) for term, power in terms.items()}
 
+
+def worst(values, lowest):
+    """The lowest or highest of a bench's per-code figures, which must not be empty."""
+    values = list(values)
+    if not values:
+        raise FigureError("no per-code figures to take the worst of")
+    return min(values) if lowest else max(values)
+
+
+def baseline_shift_e(rest_before_v, rest_after_v, volts_per_e):
+    """Magnitude of the move of a rest level, in electrons at the run's own sensitivity."""
+    if volts_per_e <= 0:
+        raise FigureError(f"sensitivity must be positive, got {volts_per_e}")
+    return abs(rest_after_v - rest_before_v) / volts_per_e

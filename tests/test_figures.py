@@ -1,5 +1,7 @@
 """Tests of the bench figures."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -143,4 +145,3 @@ def test_noise_summary_garbled_fails():
 def test_noise_summary_empty_fails():
     with pytest.raises(FigureError, match="no device noise"):
         noise_summary("onoise_total = 1e-3\n")
-
