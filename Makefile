@@ -77,7 +77,7 @@ signoff: netlists venv layout
 
 # run each block's shortest bench at the crossings of its ranges, outside CI
 crossings: netlists venv
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
 
 clean:
 	rm -rf build

@@ -30,16 +30,16 @@ cshaper shaper_in vss 4p
 .control
 set num_threads=1
 save v(out) v(vfb) i(vvdd)
-tran 20n 150u
+tran 20n 1m
 
 * take the final level and the last exit from a 3 mV band
-meas tran out_final_v avg v(out) from=140u to=150u
+meas tran out_final_v avg v(out) from=950u to=1m
 let error = abs(v(out) - out_final_v)
 meas tran t_last when error=3m cross=last
 let wake_us = (t_last - 10u)*1e6
-meas tran vfb_final_v find v(vfb) at=150u
+meas tran vfb_final_v find v(vfb) at=1m
 meas tran idd_pd avg i(vvdd) from=5u to=9u
-meas tran idd_on avg i(vvdd) from=140u to=150u
+meas tran idd_on avg i(vvdd) from=950u to=1m
 let supply_pd_ua = -idd_pd*1e6
 let supply_on_ua = -idd_on*1e6
 echo "out_final_v = $&out_final_v"

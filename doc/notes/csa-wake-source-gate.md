@@ -6,4 +6,4 @@ After the `vfb` ramp the CSA output sits about 5 mV above the level that the ben
 
 The same run shows that the 140 to 150 us level is not final at slow_cold either. Measured against the level at 3 ms, the output leaves the 3 mV band 106 us after PD falls with wcs passives and 188 us after with bcs passives.
 
-Not fixed. The wake sequence and the source-gate filter belong to the bias block, which is being changed, so the case stays on the pending list and as the row `csa_wake_time` of the crossings configuration.
+The source filter was rebuilt with an NMOS pseudo-resistor (note *Source filter lost its bias at slow_cold*), and `csa_wake` now runs for 1 ms and takes its final level from 950 us to 1 ms. The case gives 36.5 us (`make crossings`, ss_cold_low_bcs, schematic), and the three corners give 30.6, 29.4 and 20.0 us at tt, slow_cold and fast_hot. The row `csa_wake_time` of the crossings configuration keeps this case.
