@@ -42,7 +42,7 @@ foreach code 0 16 31
   dc vvth $sweep_lo_set $sweep_hi_set 2m
   meas dc coarse when v(xdut.dout)=$half_set rise=1
   let fine_lo = coarse - 6m
-  let fine_hi = coarse + 1m
+  let fine_hi = coarse + 3m
   set fine_lo_set = $&fine_lo
   set fine_hi_set = $&fine_hi
   dc vvth $fine_lo_set $fine_hi_set 0.1m

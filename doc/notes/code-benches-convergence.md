@@ -5,3 +5,8 @@
 In `wake` at slow_cold the sweep for code 16 stopped at VTH = 0.482 V with "timestep too small", the operating point of the next analysis failed, and the run gave no value. The flip is regenerative through the hysteresis unit, and the default 50 iterations per sweep point were not enough to reach the new state. With `itl2=400` the trip points come out at every code and corner, for example 0.4598, 0.4823 and 0.5038 V for codes 0, 16 and 31 at slow_cold. Each sweep now runs in 2 mV steps, then in 0.1 mV steps from 6 mV below the coarse trip point, which keeps the start below the 2 mV of hysteresis.
 
 In `wake` at fast_hot the hit latch was set by the 800 e pulse and then lost its state 1 us later, as `dout` fell: its two cross-coupled nodes jumped from 1.32 V and 0 V to 0.68 V and 0.62 V in one time step, with neither set nor reset active, and settled the other way. Which code failed moved with the last digit of VTH and with the print step, so the failure is in the integration, not in the latch. A tighter truncation tolerance (`trtol=2`) keeps the step small there, and the hit stays set at every code.
+
+With the drawn core in the channel (extracted netlist), two more failures came up at slow_cold in `signoff run signoff/channel.toml`, and `wake`, `ripple` and `twopulse` gave no value there:
+
+- The fine sweep ran from 6 mV below to 1 mV above the coarse trip point. The coarse step is 2 mV, so the true trip can lie up to 2 mV above the coarse crossing, and at code 0 it did: "out of interval". The fine sweep now ends 3 mV above it, in all three benches.
+- In `wake` the operating point of the code-16 coarse sweep failed at its first point (VTH = 0.370 V): dynamic gmin, true gmin and source stepping all stalled, then the transient operating point too, with the power-down inverter's output `xbias.pdb` named. Raising `itl1` to 500 or the gmin and source step counts to 50 did not help; it failed the same way in a run that did the code-0 sweep first and in one that did not. A node set of `xbias.pdb` at VDD (the level it has with PD low) lets the sweep converge, and the trip points at slow_cold are 0.4280, 0.4507 and 0.4722 V for codes 0, 16 and 31. Starting the sweep 60 mV instead of 80 mV below the rest level also converged, but only moves the problem. The wake bench now finds all three trip points before any wake transient, so a failed transient cannot spoil the next sweep. Command of the check: `signoff sim signoff/channel.toml wake --corner slow_cold`, and the same at tt and fast_hot, each met (hit at codes 0, 16 and 31).
