@@ -19,6 +19,7 @@ tran 10n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
 let volts_per_e = (base - low)/1640
+set base_set = $&base
 echo "volts_per_e = $&volts_per_e"
 set volts_per_e_set = $&volts_per_e
 meas tran vdd_quiet find v(vdd) at=7.9u
@@ -41,16 +42,29 @@ foreach code 0 16 31
   alterparam t_pulse = 8u
   alterparam t_clr2 = 100u
   reset
+  * a discriminator that never fires has no trip point: then VTH goes 600 e below the rest
+  * level of sh, trip_found is 0, and the figure counts the code as failed
+  set trip_found = 0
+  set trip_set = $base_set
   dc vvth $sweep_lo_set $sweep_hi_set 2m
+  let coarse = -1
   meas dc coarse when v(xdut.dout)=$half_set rise=1
-  let fine_lo = coarse - 6m
-  let fine_hi = coarse + 3m
-  set fine_lo_set = $&fine_lo
-  set fine_hi_set = $&fine_hi
-  dc vvth $fine_lo_set $fine_hi_set 0.1m
-  meas dc trip when v(xdut.dout)=$half_set rise=1
-  let vth_600 = trip - 600*$volts_per_e_set
-  echo "trip_v_c$code = $&trip"
+  if coarse > 0
+    let fine_lo = coarse - 6m
+    let fine_hi = coarse + 3m
+    set fine_lo_set = $&fine_lo
+    set fine_hi_set = $&fine_hi
+    dc vvth $fine_lo_set $fine_hi_set 0.1m
+    let trip = -1
+    meas dc trip when v(xdut.dout)=$half_set rise=1
+    if trip > 0
+      set trip_found = 1
+      set trip_set = $&trip
+    end
+  end
+  let vth_600 = $trip_set - 600*$volts_per_e_set
+  echo "trip_found_c$code = $trip_found"
+  echo "trip_v_c$code = $trip_set"
   set vth_set = $&vth_600
 
   * ripple from power-up, window from 5 to 25 us, clear at 26 us, control pulse at 28 us

@@ -32,7 +32,7 @@ row in ``signoff/pending``.
      - binding row
      - C1 blocks DC, so the amplifier's offset reaches ``sh`` with gain one.
        One unit is fixed to one side, which puts code 16 at the centre.
-     - ``trim`` with 16 seeds, both figures
+     - ``trim`` with 16 seeds on the extracted core, both figures
    * - R3
      - ``dout`` stays high for microseconds, so a level-set latch sets again
        after a short clear and one photon counts several times. Nothing clears
@@ -59,7 +59,8 @@ row in ``signoff/pending``.
      - binding row, budget
      - I_F near three times leakage plus gate current; Mf's law in the model;
        one pulse a run or pulses 60 us apart
-     - ``noise``; ``model`` and ``twopulse`` (pending)
+     - ``noise``; ``twopulse`` (project rows ``twopulse_hit`` and
+       ``twopulse_shift``); ``model`` (pending)
    * - R6
      - The input device's gate current also flows through Mf and is as large as
        the leakage.
@@ -91,7 +92,8 @@ row in ``signoff/pending``.
      - binding rows judged wrongly
      - Real CLR edge after start-up, HIT low before and high after, a control
        pulse at the end of ``ripple``, one pulse a run
-     - ``fe55``, ``wake``, ``ripple``; the planted discriminator fault is pending
+     - ``fe55``, ``wake``, ``ripple``; the planted fault ``core_tail_on_vdd``
+       (see E4)
 
 Second reading of the plan
 --------------------------
@@ -145,26 +147,182 @@ that is not built yet, carried into that part's open item.
        which the specification requires, misses.
      - binding row judged wrongly
      - ``trim`` reports whether the core it simulated is the schematic, and a
-       row fails while it is. The row stays open until the core is drawn and
-       its extracted netlist replaces the schematic in the channel.
-     - project row ``trim_core_drawn`` (open in ``signoff/pending``)
+       row fails while it is. The core is now drawn, the channel simulates
+       its extracted netlist, and ``trim`` refuses to run on the schematic
+       core.
+     - project row ``trim_core_drawn``, met
+
+Review of the first landing
+---------------------------
+
+The first landing, with every block on transistors and every row that had a
+bench met on the schematic, was read as a design review: the leaf netlists,
+the top level, the benches, the pending list and the log of a clean CI run,
+with extra runs of two and three pulses at each corner. Each finding came
+with a failing case. Figures in the table are from the channel sign-off run
+named in the README (schematic front end, extracted core) unless the row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - C1 blocks DC, so ``sh`` sits above rest while Mf returns the CSA after
+       a hit. 10 us after 3300 e the shift was 112 e at tt, 147 e at
+       slow_cold and 342 e at fast_hot, where Mf's forward current I_F was
+       43 pA against 12 pA at tt because the replica Mfr ran near triode.
+     - rate, threshold accuracy
+     - The replica now copies one sixth of the input branch at M1's current
+       density, with its fold held at the CSA's fold level, and Mfr is fed
+       from like-device mirrors (note on the replica's forward current).
+       I_F is @IF_RANGE@ over the nine corner and temperature points.
+     - bench ``twopulse`` at every corner, rows ``twopulse_hit`` and
+       ``twopulse_shift`` (shift @SHIFT@); ``csa_op`` prints I_F, rows
+       ``mf_forward`` and ``mf_margin``
+   * - D2
+     - One 10 nA diode node fed the DAC units, the hysteresis unit and the
+       ``vfb`` replica. Each edge of ``dout`` kicked it by about 5 mV and
+       ``vfb`` then rang 20 mV peak to peak near 0.3 MHz for about 10 us.
+     - function under signal
+     - Three lines: ``vunit`` (thirteen unit diodes, 2.4 pF to VSS only) for
+       the DAC, ``vhys`` (its own diode) for the hysteresis unit, and the
+       replica's own feed from ``vbp``. The replica loop is damped by a
+       6 um x 6 um cap_cmim inside its input branch.
+     - locked row ``replica_stability`` (``replica_loop``, @PM_REPLICA@);
+       row ``vfb_excursion`` (``twopulse``, @VFB_PP@ peak to peak)
+   * - D3
+     - Neither the test buffer into 2 pF nor the replica loop was shown
+       stable.
+     - stability
+     - Four loop benches with a Tian probe in the whole channel with the
+       real bias block (note on loop gain)
+     - locked rows ``csa_stability``, ``shaper_stability``,
+       ``tbuf_stability``, ``replica_stability``
+   * - D4
+     - The plan's two-pulse bench was neither built nor listed.
+     - dropped item
+     - Bench ``twopulse``: 3300 e, then 1000 e 10 us later, at a 600 e
+       threshold from the run's own sensitivity, HIT cleared by a real CLR
+       edge between the pulses
+     - ``twopulse`` at codes 0, 16 and 31, every corner
+   * - D5
+     - The rest level of ``sh`` moves with temperature while VTH is an
+       absolute voltage, so a threshold set at one temperature drifts in
+       electrons.
+     - production use
+     - Quote the coefficient; the trim steps set VTH at the operating
+       temperature
+     - bench ``baseline`` (tt, 0, 27 and 70 C): @BASE_TC@; in the README,
+       and in the datasheet (pending)
+   * - D6
+     - The three departures from the plan (below) were read.
+     - none beyond D1 and D2
+     - accepted
+     - ``core_dc``, ``dac_step`` (core configuration), ``mf_margin``,
+       ``trim``
+
+Second reading after the first landing
+--------------------------------------
+
+A further reading of the specification, the plan and the first landing
+found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The shift is 11.5 e per pA of net return current at tt and 14.3 at
+       slow_cold. A replica mended only to within twice the tt I_F leaves
+       the shift above 200 e, and a pole-zero cancellation can't work
+       because the shaper's virtual ground sits 0.16 V above DET.
+     - project row unreachable as planned
+     - I_F between three times leakage plus gate current and 14 pA at every
+       corner and at 0, 27 and 70 C; no cancellation
+     - rows ``mf_margin`` and ``mf_forward`` (``csa_op``); ``twopulse``
+   * - E2
+     - Every bench ran at code 16, where the DAC's two sides balance, so a
+       disturbance of the unit current could not be seen.
+     - threshold error in trimmed channels
+     - DAC line decoupled only to VSS, own diode for the hysteresis unit;
+       ``wake``, ``twopulse`` and ``ripple`` at codes 0, 16 and 31, each
+       with VTH at that code's own 600 e point
+     - those three benches; ``ripple`` counts false hits over the three
+       codes, ``wake`` and ``twopulse`` report the worst code
+   * - E3
+     - Reset alone leaves PD at 0 and releases CLR at once, but after
+       power-up the channel runs the same wake as after PD, which can set
+       HIT, so one false hit is counted after every power-up.
+     - mode (power-up)
+     - Reset puts PD at 1 and TRIM at 16, and the 256-clock hold of CLR
+       also starts at reset release.
+     - open: a rule of the counter, which is not built (``counter`` in
+       ``signoff/pending``)
+   * - E4
+     - With the drawn core in the channel, a fault planted in the core's
+       schematic no longer reaches the simulation.
+     - planted fault catches nothing
+     - The fault ties the core's tail bias pin to VDD at the top level, so
+       the discriminator never fires and the control pulse of ``ripple``
+       is missed.
+     - ``[[fault]]`` ``core_tail_on_vdd`` on ``no_false_hit``
+   * - E5
+     - The test buffer's feedback and the replica loop were inside their
+       leaves, so a loop bench could only probe a hand copy.
+     - locked rows judged wrongly
+     - Each loop has a pair of ports (``tbuf`` ``out`` and ``fb``,
+       ``bias`` ``vfbr`` and ``vfbr_fb``) that the top level ties; the loop
+       benches run under ``kosa_channel_loops``, which ``make netlists``
+       generates from ``kosa_channel`` by opening only those ties.
+     - ``csa_loop``, ``shaper_loop``, ``tbuf_loop``, ``replica_loop``
+
+The smaller points of that reading were taken too: the core's two estimated
+wire loads moved to the top level before the core was drawn, and the
+``vbl`` diode and the ``vbn`` reference were enlarged (note on the baseline
+spread).
 
 Departures from the plan
 ------------------------
 
-Three blocks depart from the plan. These departures change the
-architecture and have not yet had a review of their own, so they stay open
-here.
+Three departures were read with the first landing (D6) and are accepted:
 
 - The discriminator takes its hysteresis from one DAC unit that ``dout``
   steers from the ``sh`` side to the ``vth`` side, not from cross-coupled
-  loads, which made it four times slower (see the note on the slow
-  discriminator). The hysteresis is 1.9 to 2.3 mV over corners at code 16
-  (``core_dc``, schematic).
-- The ``vfb`` replica copies the input level and so Mf's shift with process
-  and temperature, not the input device's gate current, because a mirror at
-  1 pA would take milliseconds to settle. Mf's margin over leakage and gate
-  current is held by the row ``mf_margin``.
-- The LSB is 1.58 mV at tt (``core_dc``, schematic), about 19 e, not
-  1.3 mV, because the input pair is near its weak-inversion gm limit at
-  1 uA.
+  loads. The hysteresis is @HYST@ over corners at code 16 (``core_dc``,
+  extracted core).
+- The ``vfb`` replica copies the input level, and so Mf's shift with
+  process and temperature, not the input device's gate current. Mf's margin
+  over leakage and gate current is held by the row ``mf_margin``.
+- The LSB is @LSB@ (``core_dc``, extracted core), not 1.3 mV, because the
+  input pair is near its weak-inversion gm limit at 1 uA.
+
+Three more came with the repairs above and are open to the next review:
+
+- The pseudo-resistor on the gate of the CSA's current source is a
+  0.15 um / 3 um NMOS of about 18 Mohm at tt (6 Mohm at fast_hot, 56 Mohm
+  at slow_cold) with 2.4 pF, not a PMOS of at least 100 Mohm: the PMOS ran
+  out of gate headroom at slow_cold (note on the source filter at
+  slow_cold). The noise bench counts its share.
+- One switch of the bias block, MPbs, which connects three boost units to
+  the replica drain during the wake hold, is a thick-oxide
+  ``sg13_hv_pmos``. When it is off it must leak only a few picoamperes
+  into a node fed 68 to 100 pA, and a thin-oxide PMOS of 0.3 um / 0.13 um
+  leaked about 1 nA into the same node at fast_hot and 70 C (note on the
+  replica's forward current). Every other device of the channel is
+  ``sg13_lv``.
+- The two followers that shift the replica drain to ``vfbr`` and ``vfb``
+  are 0.15 um / 4 um. Their mismatch, about 7 mV, moves I_F by about 20%
+  per sigma; larger followers drew enough gate current to upset the
+  replica (note on the replica's forward current), so the mismatch stays
+  and is a known limitation.

@@ -114,11 +114,18 @@ def power(text, folder=None):
 
 
 def ripple(text, folder=None):
-    per_code = ("vdd_v", "control_before_v", "control_after_v")
+    """False hits over the three codes.
+
+    A code's quiet window is credited only when its trip point was found and the control pulse
+    that follows the window sets HIT. Each code that is not credited adds one to false_hits, so
+    a discriminator that never fires fails the row instead of reading zero.
+    """
+    per_code = ("trip_found", "vdd_v", "control_before_v", "control_after_v")
     names = ["window_start_s", "window_stop_s"] + [f"{name}_c{code}" for code in CODES for name in per_code]
     values = read_values(text, names)
     figures = {}
     edges = 0
+    uncredited = 0
     for code in CODES:
         waveform = Path(folder) / f"ripple_dout_c{code}"
         if not waveform.is_file():
@@ -133,11 +140,12 @@ def ripple(text, folder=None):
             values[f"control_before_v_c{code}"], values[f"control_after_v_c{code}"], vdd
         )
         edges += count
+        if not (values[f"trip_found_c{code}"] == 1 and figures[f"control_hit_c{code}"]):
+            uncredited += 1
+            print(f"code {code}: no trip point or no control hit, counted as one false hit", file=sys.stderr)
     figures["control_hit"] = worst((figures[f"control_hit_c{code}"] for code in CODES), lowest=True)
-    if figures["control_hit"]:
-        figures["false_hits"] = edges
-    else:
-        print("a control pulse did not set HIT, so false_hits is not printed", file=sys.stderr)
+    figures["uncredited_codes"] = uncredited
+    figures["false_hits"] = edges + uncredited
     return figures
 
 

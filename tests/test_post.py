@@ -94,10 +94,15 @@ def write_dout(folder, code, edges_in_window):
     np.savetxt(folder / f"ripple_dout_c{code}", np.column_stack([times, dout]))
 
 
-def ripple_log(control_after_v):
+def ripple_log(control_after_v, trip_found=(1, 1, 1)):
     lines = ["window_start_s = 5e-06", "window_stop_s = 25e-06"]
-    for code, after in zip(post.CODES, control_after_v):
-        lines += [f"vdd_v_c{code} = 1.2", f"control_before_v_c{code} = 1e-7", f"control_after_v_c{code} = {after}"]
+    for code, after, found in zip(post.CODES, control_after_v, trip_found):
+        lines += [
+            f"trip_found_c{code} = {found}",
+            f"vdd_v_c{code} = 1.2",
+            f"control_before_v_c{code} = 1e-7",
+            f"control_after_v_c{code} = {after}",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -109,12 +114,26 @@ def test_ripple_adds_false_hits_over_codes(tmp_path):
     assert figures["false_hits_c16"] == 2
 
 
-def test_ripple_without_every_control_hit_prints_no_count(tmp_path):
+def test_ripple_counts_a_missed_control_pulse(tmp_path):
     for code in post.CODES:
         write_dout(tmp_path, code, 0)
     figures = post.ripple(ripple_log([1.2, 0.0, 1.2]), tmp_path)
     assert figures["control_hit"] == 0
-    assert "false_hits" not in figures
+    assert figures["false_hits"] == 1
+
+
+def test_ripple_dead_discriminator_fails_every_code(tmp_path):
+    for code in post.CODES:
+        write_dout(tmp_path, code, 0)
+    figures = post.ripple(ripple_log([0.0, 0.0, 0.0], trip_found=(0, 0, 0)), tmp_path)
+    assert figures["false_hits"] == 3
+
+
+def test_ripple_counts_a_code_without_trip_point(tmp_path):
+    for code in post.CODES:
+        write_dout(tmp_path, code, 0)
+    figures = post.ripple(ripple_log([1.2, 1.2, 1.2], trip_found=(1, 0, 1)), tmp_path)
+    assert figures["false_hits"] == 1
 
 
 def test_ripple_missing_waveform_fails(tmp_path):

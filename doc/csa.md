@@ -37,65 +37,70 @@ The gate current of M1 depends strongly on its drain voltage, because overlap tu
 
 ## Reset transistor and its gate
 
-Mf is three fingers of 0.15 um / 10 um in deep subthreshold. Its gate voltage for 10 pA is close to zero gate-source voltage and moves by about 250 mV between slow_cold and fast_hot, so `vfb` cannot be a fixed voltage. The bias block builds it from a replica:
+Mf is three fingers of 0.15 um / 10 um in deep subthreshold. Its gate voltage for 10 pA is close to zero gate-source voltage and moves by about 330 mV between slow_cold and fast_hot, so `vfb` cannot be a fixed voltage. The bias block builds it from a replica of the input branch at one sixth of its current and at the same current density:
 
-- M1r, one 5 um finger of the input device at 0.5 uA, reproduces the input level about 60 mV low.
-- Mfr, thirty Mf fingers with their source on M1r, carries 1 nA from a 1:10 PMOS mirror of one DAC unit.
-- An NMOS follower from the drain of Mfr closes the replica loop and keeps Mfr out of triode.
-- A second, matched follower drives `vfb`, so the amplifier never loads the replica.
+- A 0.75 um / 1 um PMOS on `vpsrc` (one sixth of M2), one 5 um finger of M1 as the replica input device, one finger of M3 on `vcasp`, which holds the replica's fold at the CSA's fold level, and a copy of the M5 sink. The replica input then sits 2.2 to 4.4 mV above `det` over corners (`csa_op`). A 6 um x 6 um cap_cmim from the replica input to its fold damps that small loop.
+- Mfr, thirty Mf fingers with their source on the replica input, takes 75 to 102 pA from `vbp` through two mirrors of like devices: four vbp units in series into five 1 um / 4 um diode units, seven of those in series into ten 0.5 um / 2 um PMOS diode units, and ten of those in series into the replica drain. Units of one size in series and in parallel keep the ratio at every corner.
+- A 0.15 um / 4 um NMOS follower shifts the replica drain down to the Mfr gate (`vfbr`). Its sink (16 um / 1 um) stays near saturation at the 30 mV gate level of fast_hot and 70 C, which keeps Mfr at 136 mV of drain-source voltage or more there.
+- A second, matched follower drives `vfb`, so the amplifier never loads the replica. The two followers' mismatch, about 7 mV, moves I_F by about 20% per sigma. Larger followers drew enough gate current to upset the replica, so this stays as a known limitation.
 
-Because the replica source sits 60 mV below the real input, each replica finger runs about ten times the current of an Mf finger, which keeps the replica nodes at nanoamperes and lets them settle in microseconds.
+The replica loop closes through the pair of ports `vfbr` and `vfbr_fb`, which the channel top level ties, so the loop bench can break it there. Each of Mfr's fingers carries about the current of an Mf finger (2.7 against 3.2 pA at tt), which is what the copy of the input level sets.
 
-The replica copies the input level and therefore the process and temperature shift of Mf, but it does not copy the gate current itself. The gate current changes sign with the fold voltage, and a mirror working at 1 pA would need milliseconds to settle. The forward current I_F is therefore set with margin over the worst gate current at the fold bias above, and the operating-point bench prints the margin at each corner.
+The replica copies the input level and therefore the process and temperature shift of Mf, but not the gate current of M1. The gate current changes sign with the fold voltage, and a mirror working at 1 pA would need milliseconds to settle. I_F is therefore set with margin over the worst gate current at the fold bias above, and held between two project rows: at least three times the leakage plus gate current (`mf_margin`), and at most 14 pA (`mf_forward`), because the baseline shift after a hit grows by 11 to 14 e for each picoampere of return current (design review, D1 and E1).
 
 ## Operating point
 
-The figures below are from `benches/csa_op.sp` (amplifier and bias block together). I_F is the current of a copy of Mf with the same gate and source voltages and its drain high. The margin is I_F / (1 pA + I_G).
+The figures below are from `benches/csa_op.sp` (amplifier and bias block together, schematic) in the channel sign-off run of the README, at 27 C. I_F is the current of a copy of Mf with the same gate and source voltages and its drain at VDD; since Mfr runs at a lower drain voltage, the figure at fast_hot and 70 C reads about 10% above the current that the replica sets. The margin is I_F / (1 pA + I_G).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Input current (uA) | 25.4 | 18.2 | 25.9 |
-| det (V) | 0.269 | 0.322 | 0.195 |
-| out (V) | 0.275 | 0.325 | 0.198 |
-| Fold (V) | 0.594 | 0.688 | 0.478 |
-| Gate current I_G (pA) | 0.97 | 0.34 | 1.80 |
-| Mf forward current I_F (pA) | 11.7 | 11.6 | 42.7 |
-| Margin I_F / (I_leak + I_G) | 5.9 | 8.7 | 15.3 |
+| Input current (uA) | 26.2 | 25.8 | 25.1 |
+| det (V) | 0.270 | 0.317 | 0.224 |
+| out (V) | 0.277 | 0.323 | 0.232 |
+| Fold (V) | 0.597 | 0.658 | 0.536 |
+| vpsrc (V) | 0.469 | 0.299 | 0.653 |
+| vfb (V) | 0.244 | 0.363 | 0.126 |
+| Replica input above det (mV) | 3.2 | 2.2 | 4.2 |
+| Mfr current (pA) | 81 | 75 | 88 |
+| Gate current I_G (pA) | 1.01 | 0.49 | 1.60 |
+| Mf forward current I_F (pA) | 9.75 | 8.33 | 11.30 |
+| Margin I_F / (I_leak + I_G) | 4.85 | 5.58 | 4.34 |
 
-At I_F = 11.7 pA the output returns at about 2 mV/us after a large signal, which sets the rate limit of the channel near 20 kcps of 1640 e photons.
+Over 0, 27 and 70 C at the three corners, I_F runs from 7.85 pA (slow_cold, 0 C) to 13.26 pA (fast_hot, 70 C), and the margin from 4.33 to 6.06.
 
 ## Bias block
 
-| Output | Source | Level at tt |
+| Output | Source | Level at tt (op of the wake bench, schematic) |
 |---|---|---|
-| vbn | two 2 um / 2 um NMOS diodes carrying IBIAS | 0.28 V |
-| vbp | 2 um / 2 um PMOS diode on one vbn unit | VDD - 0.50 V |
-| vpsrc | 0.15 um / 1 um PMOS diode on one vbn unit, through the pseudo-resistor | VDD - 0.72 V |
-| vcasp | 10 um / 1 um NMOS diode on 0.25 uA | 0.14 V |
-| vcasn | 0.5 um / 4 um NMOS diode on 0.25 uA | 0.32 V |
-| vbl | 0.3 um / 4 um NMOS diode on 0.5 uA | 0.43 V |
-| vdac | 1 um / 8 um NMOS diode on about 11 nA | 0.16 V |
-| vfb | replica described above | 0.25 V |
+| vbn | four strings of two 2 um / 2 um NMOS diodes in parallel carrying IBIAS; every vbn mirror is a stack of the same unit | 0.285 V |
+| vbp | 2 um / 2 um PMOS diode on one vbn unit (1 uA) | 0.694 V |
+| vpsrc | 0.15 um / 1 um PMOS diode on one vbn unit (`vpd`), through an NMOS pseudo-resistor into 2.4 pF | 0.469 V |
+| vcasp | 10 um / 1 um NMOS diode on four vbp units in series (0.25 uA) | 0.144 V |
+| vcasn | 0.5 um / 4 um NMOS diode on four vbp units in series | 0.327 V |
+| vbl | 2.5 um / 25 um NMOS diode, fed 1 uA by a 2 um / 8 um PMOS mirror from three strings of three vbn units | 0.427 V |
+| vunit | thirteen 1 um / 8 um NMOS diodes fed about 150 nA by eight vbp units in series, 2.4 pF of cap_cmim to VSS only | 0.161 V |
+| vhys | its own 1 um / 8 um NMOS diode, fed by a 0.3 um / 40 um PMOS from vbp | 0.161 V |
+| vfb | replica described above, 2.4 pF of cap_cmim to VSS | 0.244 V |
 
-The pseudo-resistor is a 0.15 um / 6 um PMOS whose gate is held one 10 nA diode drop below the mirror diode, so its resistance is about U_T / 0.25 nA, near 100 Mohm at tt. Together with 1.35 pF of cap_cmim to VDD it places the filter pole near 1 kHz. The resistor must carry the gate leakage of M2 (24 pA at tt, 63 pA at fast_hot), which is why M2 is kept small (4.5 um / 1 um). The resulting offset on `vpsrc` is about 2 mV at tt.
+The DAC units, the hysteresis unit and the replica each have their own diode and line, so an edge of the discriminator does not reach `vfb` (design review, D2). The DAC line still moves by a few millivolts while a pulse is above threshold, because the units steered to the threshold side enter triode and draw their gate charge from it; it recovers in about 0.7 us (note on the DAC line kick).
 
-The supply current at tt is 34.4 uA including IBIAS, of which the amplifier takes about 27.7 uA.
+The pseudo-resistor is a 0.15 um / 3 um NMOS whose gate is held one Vgs above `vpd` by a 2 um / 1 um NMOS diode fed about 10 nA from vbp. It is about 18 Mohm at tt, 6 Mohm at fast_hot and 56 Mohm at slow_cold, which with 2.4 pF of cap_cmim to VDD places the filter pole between 1 and 11 kHz. It departs from the plan's PMOS of at least 100 Mohm, which ran out of gate headroom at slow_cold (note on the source filter at slow_cold). It must carry the gate leakage of M2, which is why M2 is kept small (4.5 um / 1 um).
+
+The `vbl` diode was 0.3 um / 4 um and alone gave about 46 e of the threshold spread before trim. It is now 2.5 um / 25 um, fed from its own PMOS mirror, and the `vbn` reference is built of the same composite units as its mirrors (note on the baseline spread).
+
+One switch, MPbs, is a thick-oxide `sg13_hv_pmos`: it connects three boost units to the replica drain during the wake hold and must leak only a few picoamperes into it when off. Every other device of the channel is `sg13_lv`.
 
 ## Power-down and wake-up
 
-While PD is high, every mirror is off: `vbn` and `vdac` are clamped to VSS, `vbp` and the mirror diode of `vpsrc` are pulled to VDD, the replica is opened at the source of M1r, and IBIAS is diverted to VSS. A timer capacitor is held discharged. The hold signal derived from it turns on a bypass switch across the pseudo-resistor and pulls `vfb` to VDD, so Mf ties the input to the output.
+While PD is high, every mirror is off: `vbn`, `vunit` and `vhys` are clamped to VSS, `vbp`, the mirror diode of `vpsrc` and the `vbl` mirror are pulled to VDD, the replica drain is pulled low, and IBIAS is diverted to VSS. A timer capacitor is held discharged.
 
-When PD falls, the mirrors start, and `vpsrc` follows the mirror diode directly through the bypass. A current of about 30 nA from vbp charges the 0.49 pF timer capacitor, and hold ends about 10 us after PD falls. The bypass then opens and the pull-up on `vfb` releases. The `vfb` follower sinks one DAC unit from 96 fF of cap_cmim, so `vfb` ramps down over about 9 us. The slow ramp limits the charge that Mf injects into the input as it turns off.
+When PD falls, the mirrors start, and `vpsrc` follows its mirror diode through two bypass switches (one PMOS, one NMOS) across the pseudo-resistor. A current from vbp through a 0.3 um / 20 um PMOS charges the 18 um x 18 um timer capacitor, and the hold signal ends about 10 us after PD falls. During hold `vfb` is pulled to VDD, so Mf ties the input to the output, and three boost units speed up the replica drain. When hold ends, the bypasses open, the pull-up on `vfb` releases, and the `vfb` follower discharges its 2.4 pF, so `vfb` ramps down over several microseconds. The slow ramp limits the charge that Mf injects into the input as it turns off.
 
-The wake-up time is measured by `benches/csa_wake.sp`, which releases PD at 10 us and reports the last time the output leaves a 3 mV band around its level at 140 to 150 us.
+The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1 ms, and reports the last time the output leaves a 3 mV band around its mean level from 950 us to 1 ms. The project row `csa_wake_time` holds it to 50 us.
 
-| Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
-|---|---|---|---|
-| tt | 28.7 us | 34.4 uA | 2.0 uA |
-| slow_cold | 29.0 us | 20.3 uA | 2.0 uA |
-| fast_hot | 20.4 us | 35.5 uA | 2.0 uA |
+@WAKE_TABLE@
 
-The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off.
+The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At ff, 70 C and 1.08 V with bcs passives the output settles 50.6 us after PD (`make crossings`, schematic), because the replica drain settles over about 50 us after the `vfb` ramp and the output dips by about 4 mV; that case is on the pending list (note on the crossings).
 
 ## Noise of the channel
 
@@ -119,8 +124,7 @@ The current source M2 is the largest term, because it was made short to keep its
 
 ## Known limitations
 
-- The open-loop gain at rest is 79 dB at tt and 81 dB at slow_cold but only 65 dB at fast_hot, because the output rests near 0.2 V and the load cascode is at the edge of saturation. The gain rises as the output moves up with a signal. These figures, and a phase margin of 74, 72 and 86 degrees at tt, slow_cold and fast_hot, come from an AC run with the bias block and the loop opened by a series source between `out` and `fb`. That run is not kept as a bench, and the loop bench of the channel is the one that counts.
-- At slow_cold the input current drops to 18 uA, because the gate bias of the pseudo-resistor runs out of headroom at 1.08 V and `vpsrc` sits about 48 mV below its diode.
-- I_F rises to 43 pA at fast_hot, because the replica Mfr is close to triode there. The parallel noise grows accordingly.
-- The transconductance of M2 is 0.23 of that of M1, slightly above the target of one fifth.
-- The bias block draws about 6.7 uA including IBIAS, against a budget of 6 uA.
+- The open-loop gain at rest is lowest at fast_hot, because the output rests near 0.2 V and the load cascode is at the edge of saturation; it rises as the output moves up with a signal. The loop bench `csa_loop` gives the phase margin in the channel (README, results).
+- The two followers of the replica are small (0.15 um / 4 um) and their mismatch, about 7 mV, moves I_F by about 20% per sigma. The margin rows are met at every corner, but a channel at the edge of that spread sits nearer the 14 pA limit or the margin of three.
+- At ff, 70 C and 1.08 V with bcs passives the CSA settles 50.6 us after PD against the project's 50 us (`make crossings`), on the pending list.
+- The transconductance of M2 is about a quarter of that of M1, above the target of one fifth, so M2 is the largest noise term.

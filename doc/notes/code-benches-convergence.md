@@ -10,3 +10,7 @@ With the drawn core in the channel (extracted netlist), two more failures came u
 
 - The fine sweep ran from 6 mV below to 1 mV above the coarse trip point. The coarse step is 2 mV, so the true trip can lie up to 2 mV above the coarse crossing, and at code 0 it did: "out of interval". The fine sweep now ends 3 mV above it, in all three benches.
 - In `wake` the operating point of the code-16 coarse sweep failed at its first point (VTH = 0.370 V): dynamic gmin, true gmin and source stepping all stalled, then the transient operating point too, with the power-down inverter's output `xbias.pdb` named. Raising `itl1` to 500 or the gmin and source step counts to 50 did not help; it failed the same way in a run that did the code-0 sweep first and in one that did not. A node set of `xbias.pdb` at VDD (the level it has with PD low) lets the sweep converge, and the trip points at slow_cold are 0.4280, 0.4507 and 0.4722 V for codes 0, 16 and 31. Starting the sweep 60 mV instead of 80 mV below the rest level also converged, but only moves the problem. The wake bench now finds all three trip points before any wake transient, so a failed transient cannot spoil the next sweep. Command of the check: `signoff sim signoff/channel.toml wake --corner slow_cold`, and the same at tt and fast_hot, each met (hit at codes 0, 16 and 31).
+
+## A dead discriminator voided the ripple run instead of failing it
+
+The planted fault `core_tail_on_vdd` turns the discriminator's tail off. In the first channel run with it, `ripple` gave no value at any corner: the trip sweep found no crossing, the measures that rest on it failed, and signoff counts a run without a value as an error, not as a caught fault. The bench's figure also refused to print `false_hits` when a control pulse was missed, which left the row without a value as well. Now, when a sweep finds no crossing, the bench says so (`trip_found_cN = 0`) and sets VTH 600 e below the rest level of `sh`, and the figure counts each code whose trip point was not found or whose control pulse did not set HIT as one false hit. With the fault, every code reads `trip_found = 0` and no control hit, so `no_false_hit` fails at every corner; without it, the trip points at tt are 0.4038, 0.4285 and 0.4519 V and the row is met (`signoff run signoff/channel.toml --only faults`).
