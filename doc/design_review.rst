@@ -181,9 +181,9 @@ says otherwise.
      - The replica now copies one sixth of the input branch at M1's current
        density, with its fold held at the CSA's fold level, and Mfr is fed
        from like-device mirrors (note on the replica's forward current).
-       I_F is @IF_RANGE@ over the nine corner and temperature points.
+       I_F is 7.85 to 13.26 pA over the nine corner and temperature points.
      - bench ``twopulse`` at every corner, rows ``twopulse_hit`` and
-       ``twopulse_shift`` (shift @SHIFT@); ``csa_op`` prints I_F, rows
+       ``twopulse_shift`` (shift 87.8 to 95.2 e); ``csa_op`` prints I_F, rows
        ``mf_forward`` and ``mf_margin``
    * - D2
      - One 10 nA diode node fed the DAC units, the hysteresis unit and the
@@ -194,8 +194,8 @@ says otherwise.
        the DAC, ``vhys`` (its own diode) for the hysteresis unit, and the
        replica's own feed from ``vbp``. The replica loop is damped by a
        6 um x 6 um cap_cmim inside its input branch.
-     - locked row ``replica_stability`` (``replica_loop``, @PM_REPLICA@);
-       row ``vfb_excursion`` (``twopulse``, @VFB_PP@ peak to peak)
+     - locked row ``replica_stability`` (``replica_loop``, 78.3 to 96.1 degrees);
+       row ``vfb_excursion`` (``twopulse``, 0.04 to 0.16 mV peak to peak)
    * - D3
      - Neither the test buffer into 2 pF nor the replica loop was shown
        stable.
@@ -218,7 +218,7 @@ says otherwise.
      - production use
      - Quote the coefficient; the trim steps set VTH at the operating
        temperature
-     - bench ``baseline`` (tt, 0, 27 and 70 C): @BASE_TC@; in the README,
+     - bench ``baseline`` (tt, 0, 27 and 70 C): +0.077 mV/K, +0.98 e/K (``signoff sim signoff/channel.toml baseline --corner tt``); in the README,
        and in the datasheet (pending)
    * - D6
      - The three departures from the plan (below) were read.
@@ -299,12 +299,14 @@ Three departures were read with the first landing (D6) and are accepted:
 
 - The discriminator takes its hysteresis from one DAC unit that ``dout``
   steers from the ``sh`` side to the ``vth`` side, not from cross-coupled
-  loads. The hysteresis is @HYST@ over corners at code 16 (``core_dc``,
-  extracted core).
+  loads. The hysteresis is 1.86, 2.34 and 2.18 mV at tt, slow_cold and
+  fast_hot at code 16 (``core_dc`` on the extracted core,
+  ``signoff sim signoff/core.toml core_dc --samples 0``).
 - The ``vfb`` replica copies the input level, and so Mf's shift with
   process and temperature, not the input device's gate current. Mf's margin
   over leakage and gate current is held by the row ``mf_margin``.
-- The LSB is @LSB@ (``core_dc``, extracted core), not 1.3 mV, because the
+- The LSB is 1.58 mV at tt, 1.47 mV at slow_cold and 1.87 mV at
+  fast_hot (the same runs), not 1.3 mV, because the
   input pair is near its weak-inversion gm limit at 1 uA.
 
 Three more came with the repairs above and are open to the next review:

@@ -1,6 +1,6 @@
 # kosa-pulse
 
-kosa-pulse is a photon-counting pixel channel, delivered as a hard macro on IHP SG13G2 (sg13_lv devices, one supply of 1.08 to 1.32 V) for the detector chip of a medical X-ray imager. A charge-sensitive amplifier with a noise-matched NMOS input and a subthreshold MOS reset integrates the detector charge. A CR-RC shaper with about 1 us peaking time forms the pulse, and a two-stage discriminator compares it with a global threshold that a 5-bit trim DAC shifts per channel. The hit latch holds the first crossing until the next clear. Bias mirrors derived from one reference current feed every block and turn it off in power-down.
+kosa-pulse is a photon-counting pixel channel, delivered as a hard macro on IHP SG13G2 (sg13_lv devices, with one thick-oxide sg13_hv switch in the bias block; one supply of 1.08 to 1.32 V) for the detector chip of a medical X-ray imager. A charge-sensitive amplifier with a noise-matched NMOS input and a subthreshold MOS reset integrates the detector charge. A CR-RC shaper with about 1 us peaking time forms the pulse, and a two-stage discriminator compares it with a global threshold that a 5-bit trim DAC shifts per channel. The hit latch holds the first crossing until the next clear. Bias mirrors derived from one reference current feed every block and turn it off in power-down.
 
 ```
           INJ ──┤├── Cinj 5 fF
@@ -8,34 +8,54 @@ kosa-pulse is a photon-counting pixel channel, delivered as a hard macro on IHP 
  DET ────────────●── CSA ── SF ── Rs,C1 ──▶ SHAPER (OTA, Rf‖C2) ── sh ──┬── CORE (disc + tdac) ── dout ── LATCH ── HIT
  460 fF, 1 pA        │ Cf 5 fF, Mf                         ▲ vbl         │        ▲ VTH    ▲ TRIM[4:0]              ▲ CLR, PD
  (testbench)         │ folded cascode                                      └── TBUF ── SHOUT
- IBIAS ── BIAS ── mirrors, filtered source gate, cascodes, vfb replica, vbl, DAC unit, PD and wake timing ── every block
+ IBIAS ── BIAS ── mirrors, filtered source gate, cascodes, vfb replica, vbl, DAC unit and hysteresis lines, PD and wake timing ── every block
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaves under the hand-written top level `spice/kosa_channel.spice`) with the kit's estimated wire loads, simulated in ngspice by `signoff sim signoff/channel.toml BENCH --corner CORNER`. The typical corner is tt at 1.2 V and 27 C. The range column gives the runs at slow_cold (ss, wcs passives, 1.08 V, 0 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C), which `signoff run signoff/channel.toml` in `make test` repeats with the same figures.
+The figures below come from the channel sign-off run, `signoff run signoff/channel.toml`, which `make test` and CI run, unless the row names another run. The front end (CSA, shaper, latch, test buffer, bias) is simulated from the schematic netlists of its xschem leaves under the hand-written top level `spice/kosa_channel.spice`, with the kit's estimated wire loads. The core (discriminator and trim DAC) is simulated from the netlist that Magic extracts from its drawn layout, with capacitance; the sign-off table calls every row "on the schematic" because the rest of the channel is. The typical corner is tt at 1.2 V and 27 C; the range gives tt, slow_cold (ss, wcs passives, 1.08 V, 0 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). One bench at one corner: `signoff sim signoff/channel.toml BENCH --corner CORNER`.
 
 | Figure | Specification | tt | Range over corners | Bench |
 |---|---|---|---|---|
 | 1640 e pulse at a 600 e threshold sets HIT | hit = 1 | 1 | 1 at every corner | `fe55` |
 | 1640 e through a falling INJ step sets HIT | (project row) | 1 | 1 at every corner | `fe55` |
-| Wake: PD release, clear at 50 us, 800 e pulse | hit = 1 | 1 | 1 at every corner | `wake` |
-| ENC at 460 fF, .noise estimate | at most 100 e rms (stretch 60) | 47.5 e at 27 C | 42.8 to 58.3 e over 0, 27 and 70 C | `noise` |
-| Charge sensitivity at `sh` | 400 to 600 mV/fC | 495 mV/fC | 453 to 503 mV/fC | `gain` |
+| Wake: PD release, clear at 50 us, 800 e pulse, codes 0, 16 and 31 | hit = 1 | 1 | 1 at every corner | `wake` |
+| ENC at 460 fF, .noise estimate | at most 100 e rms (stretch 60) | 45.8 e at 27 C | 40.4 to 54.7 e over 0, 27 and 70 C | `noise` |
+| Charge sensitivity at `sh` | 400 to 600 mV/fC | 495 mV/fC | 455 to 523 mV/fC | `gain` |
 | Cinj of the run, from the INJ step's charge | 5 fF nominal | 4.98 fF | 4.51 to 5.45 fF | `gain` |
-| INJ sensitivity against the DET pulse | (project row, within 5%) | 0.0% | -0.5 to 0.1% | `gain` |
-| Integral nonlinearity, 330 to 3300 e | at most 3% | 0.11% | tt only | `linearity` |
-| False hits in 20 us, 20 mV ripple at 5 MHz | none | 0 | 0 at every corner | `ripple` |
-| Power from VDD and IBIAS | at most 100 uW | 56.2 uW | tt only | `power` |
-| Time walk, 1000 to 3300 e | at most 300 ns (stretch) | 210 ns | 186 to 250 ns | `walk` |
-| Threshold dispersion before trim, core schematic | quoted | 76.0 e rms | 16 mismatch seeds at tt | `trim` |
-| Threshold dispersion after trim, core schematic | at most 20 e rms, core extracted | 5.0 e rms | 16 mismatch seeds at tt | `trim` |
-| Mf forward current over leakage plus gate current | (project row, at least 3) | 5.9 | 8.7 to 15.3 | `csa_op` |
-| CSA settling after PD falls | (project row, at most 50 us) | 28.7 us | 20.4 to 29.1 us | `csa_wake` |
+| INJ sensitivity against the DET pulse | (project row, within 5%) | 0.01% | -0.17 to 0.05% | `gain` |
+| Integral nonlinearity, 330 to 3300 e | at most 3% | 0.05% | tt only | `linearity` |
+| False hits in 20 us, 20 mV ripple at 5 MHz, codes 0, 16 and 31 | none | 0 | 0 at every corner | `ripple` |
+| Power from VDD and IBIAS | at most 100 uW | 66.9 uW | tt only | `power` |
+| Time walk, 1000 to 3300 e | at most 300 ns (stretch) | 220 ns | 202 to 256 ns | `walk` |
+| Threshold dispersion before trim, core extracted | quoted | 26.3 e rms | 16 mismatch samples at tt | `trim` |
+| Threshold dispersion after trim, core extracted | at most 20 e rms | 4.7 e rms | 16 mismatch samples at tt; codes 12 to 17, LSB 19.0 to 20.1 e | `trim` |
+| Phase margin, CSA loop | at least 45 deg | 65.5 deg | 63.8 to 78.7 deg | `csa_loop` |
+| Phase margin, shaper loop | at least 45 deg | 91.5 deg | 87.3 to 92.6 deg | `shaper_loop` |
+| Phase margin, test buffer into 2 pF | at least 45 deg | 77.8 deg | 77.2 to 78.6 deg | `tbuf_loop` |
+| Phase margin, `vfb` replica loop | at least 45 deg | 78.3 deg | 78.3 to 96.1 deg | `replica_loop` |
+| Mf forward current I_F | (project row, at most 14 pA) | 9.75 pA | 7.85 to 13.26 pA over 0, 27 and 70 C | `csa_op` |
+| I_F over leakage plus gate current | (project row, at least 3) | 4.85 | 4.33 to 6.06 over 0, 27 and 70 C | `csa_op` |
+| Second photon: 3300 e, then 1000 e 10 us later, sets HIT | (project row) | 1 | 1 at every corner, codes 0, 16, 31 | `twopulse` |
+| Baseline shift 10 us after 3300 e | (project row, at most 200 e) | 89.7 e | 87.8 to 95.2 e, worst code | `twopulse` |
+| `vfb` excursion after 3300 e, peak to peak | (project row, at most 2 mV) | 0.16 mV | 0.04 to 0.16 mV, worst code | `twopulse` |
+| CSA settling after PD falls | (project row, at most 50 us) | 30.6 us | 20.0 to 30.6 us | `csa_wake` |
+| Spread of `vbl`, shaper offset and discriminator trip, sigma | quoted | 2.03, 0.68, 1.40 mV | 16 mismatch samples at tt | `spread` |
+| Baseline of `sh` against temperature | quoted | +0.077 mV/K, +0.98 e/K | tt only, 0 to 70 C | `baseline` (`signoff sim signoff/channel.toml baseline --corner tt`) |
 
-The trim search runs on the core's schematic, because the core is not drawn yet. The specification takes the trip points with the discriminator and DAC extracted, so the trimmed row stays open until the drawn core replaces the schematic. The spread before trim is about twice the plan's budget of 35 e, and the codes picked (8 to 21) still leave margin at both ends of the DAC.
+The spread before trim was 76.0 e rms with the first bias block and the core's schematic. The `vbl` diode alone gave about 46 e of it; with a larger `vbl` diode, its own mirror and a reference of composite units it is 26.3 e rms on the extracted core (note on the baseline spread). The codes picked leave at least 12 codes of margin at each end of the DAC.
 
-The ENC terms at tt and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias* (sections Noise of the channel and Sizing of the input device). What is not met or not built yet is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end.
+The drawn core has its own configuration, `signoff/core.toml`, whose run ends SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, and the largest step between adjacent codes at most 2.31 mV over 16 mismatch samples on the extracted netlist, against 4.4 mV (`core_dc`; 1.72 mV at the lowest sample). Its area is 3491 um2.
+
+The runs at the crossings of the ranges (fast silicon at the low supply, passives against transistors) are in the note on the crossings, made by `make crossings`. One case misses a project row there: the CSA settles 50.6 us after PD at ff, 70 C and 1.08 V with bcs passives, against 50 us.
+
+The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. What is not met or not built yet is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end: the Python model and trim procedure, the counter with its logic bench, reset test and flow, the whole-channel count, their two planted faults, the datasheet, and the crossing case above.
+
+## Layout
+
+The core (discriminator and trim DAC) is drawn by `layout/core.tcl`, a Magic script that places the kit's own `sg13_lv_nmos` and `sg13_lv_pmos` devices, wires them with explicit paths and labels every port in the top cell. `make layout` writes `build/gds/core.gds` (not committed). The DAC array is common-centroid with a ring of dummy units, and the comparator's input pair and loads are interdigitated with dummies at the ends. `make layout-png` redraws the picture below from the GDS.
+
+![Layout of the core](doc/core.png)
 
 ## Pins
 
@@ -54,11 +74,13 @@ The ENC terms at tt and the sizing of the input device are in the design note *C
 
 ## Building and testing
 
-You need ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are two configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist) and `signoff/channel.toml` (the whole channel).
 
 ```
 make        # netlist the leaves from xschem, then run fe55 at tt through signoff sim
-make test   # rebuild the netlists, run the Python tests, then signoff run on each configuration in signoff/
+make test   # rebuild the netlists, draw the core, run the Python tests, then signoff run on each configuration in signoff/
+make layout      # draw the core in Magic: build/gds/core.gds
+make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
 ```
 
 `make test` is what continuous integration calls (`.ci/run`). To run one bench at one corner while you work:
@@ -67,7 +89,7 @@ make test   # rebuild the netlists, run the Python tests, then signoff run on ea
 signoff sim signoff/channel.toml noise --corner tt
 ```
 
-The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `benches/`) run the same way. No row of the specification reads them.
+The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `benches/`) run the same way. Of these, only `core_dc` is read by a row, `dac_step` in the core's configuration (`signoff sim signoff/core.toml core_dc --corner tt`).
 
 ## Layout of the project
 
@@ -75,7 +97,9 @@ The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `ben
 |---|---|
 | `xschem/` | leaf schematics: `csa`, `shaper`, `core` (`disc` and `tdac`), `latch`, `tbuf`, `bias` |
 | `spice/kosa_channel.spice` | channel top level |
-| `benches/` | ngspice decks, the shared testbench harness and the trim search |
-| `kosa_pulse/` | Python package: bench figures and the trim code picker |
+| `benches/` | ngspice decks, the shared testbench harness, the trim search and the crossings configuration `crossings.toml` |
+| `layout/` | Magic script that draws the core, and the script that draws its picture |
+| `kosa_pulse/` | Python package: bench figures, loop-gain margins, the trim code picker and the generator of the loop benches' top level |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design note on the CSA, design review table, notes on design failures |
+| `doc/` | design note on the CSA, design review table, layout picture, notes on design failures |
+| `tests/` | Python tests, their cases, and the planted faults under `tests/faults/` |

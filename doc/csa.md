@@ -1,6 +1,6 @@
 # Charge-sensitive amplifier and bias
 
-The `csa` leaf is a folded cascode with an NMOS input, a subthreshold NMOS reset (Mf), 5 fF cap_cmim feedback and injection capacitors, and a PMOS source follower that drives the shaper. The `bias` leaf derives every gate voltage of the channel from the 2 uA reference at IBIAS, filters the gate of the input current source, generates the gate of Mf from a replica, and sequences the wake-up after power-down. Every figure below comes from the schematic netlists in ngspice with the PDK corner libraries.
+The `csa` leaf is a folded cascode with an NMOS input, a subthreshold NMOS reset (Mf), 5 fF cap_cmim feedback and injection capacitors, and a PMOS source follower that drives the shaper. The `bias` leaf derives every gate voltage of the channel from the 2 uA reference at IBIAS, filters the gate of the input current source, generates the gate of Mf from a replica, and sequences the wake-up after power-down. Every figure below comes from ngspice with the kit's corner libraries, on the schematic netlists of the CSA and the bias block; where the whole channel is simulated, the core is its extracted layout. Each figure names its bench, and the channel's figures are from the channel sign-off run named in the README.
 
 ## Signal path
 
@@ -98,29 +98,35 @@ When PD falls, the mirrors start, and `vpsrc` follows its mirror diode through t
 
 The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1 ms, and reports the last time the output leaves a 3 mV band around its mean level from 950 us to 1 ms. The project row `csa_wake_time` holds it to 50 us.
 
-@WAKE_TABLE@
+| Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
+|---|---|---|---|
+| tt | 30.6 us | 42.8 uA | 2.0 uA |
+| slow_cold | 29.4 us | 40.9 uA | 2.0 uA |
+| fast_hot | 20.0 us | 43.2 uA | 2.0 uA |
+
+These come from the channel sign-off run (`csa_wake`, CSA and bias block, schematic); the supply current is that of the CSA and bias block with IBIAS, not of the whole channel.
 
 The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At ff, 70 C and 1.08 V with bcs passives the output settles 50.6 us after PD (`make crossings`, schematic), because the replica drain settles over about 50 us after the `vfb` ramp and the output dips by about 4 mV; that case is on the pending list (note on the crossings).
 
 ## Noise of the channel
 
-The ENC below is the `noise` bench on the whole channel at tt, with the real bias block (`signoff sim signoff/channel.toml noise --corner tt`, schematic). It is a .noise estimate: the output noise at `sh`, integrated from 1 Hz to 100 MHz, is divided by the peak that the same run gives for 1640 e. The bench groups the device terms by block and adds them in quadrature, and the terms add up to the total.
+The ENC below is the `noise` bench on the whole channel at tt, with the real bias block, from the channel sign-off run (`signoff run signoff/channel.toml`; one bench at a time: `signoff sim signoff/channel.toml noise --corner tt`). The front end is simulated from its schematic and the core from its extracted layout. It is a .noise estimate: the output noise at `sh`, integrated from 1 Hz to 100 MHz, is divided by the peak that the same run gives for 1640 e. The bench groups the device terms by block and adds them in quadrature, and the terms add up to the total.
 
 | Term | Devices | Budget of the plan | 0 C | 27 C | 70 C |
 |---|---|---|---|---|---|
-| Input device, white | M1 channel noise | 20 e | 13.7 e | 14.7 e | 16.1 e |
-| Input device, 1/f | M1 flicker | 28 e | 19.0 e | 20.4 e | 22.8 e |
-| Input device, gate current | M1 gate shot noise | 4 e | 9.2 e | 9.8 e | 10.7 e |
-| Current source | M2 | 9 e | 25.0 e | 27.5 e | 31.6 e |
-| Reset | Mf | 14 e | 12.9 e | 12.8 e | 12.9 e |
-| Rest of the CSA | cascodes, output sink, follower | | 14.9 e | 16.7 e | 19.7 e |
-| Bias block | mirrors, pseudo-resistor, `vfb` replica | 3 e | 15.7 e | 17.1 e | 19.3 e |
-| Shaper | OTA and rppd resistors | 2 e | 5.3 e | 5.5 e | 6.0 e |
+| Input device, white | M1 channel noise | 20 e | 12.8 e | 13.8 e | 15.3 e |
+| Input device, 1/f | M1 flicker | 28 e | 18.9 e | 20.4 e | 22.7 e |
+| Input device, gate current | M1 gate shot noise | 4 e | 8.7 e | 9.3 e | 10.2 e |
+| Current source | M2 | 9 e | 24.5 e | 27.0 e | 31.1 e |
+| Reset | Mf | 14 e | 11.3 e | 11.6 e | 12.2 e |
+| Rest of the CSA | cascodes, output sink, follower | | 13.7 e | 15.5 e | 18.4 e |
+| Bias block | mirrors, pseudo-resistor, `vfb` replica | 3 e | 14.9 e | 15.8 e | 17.6 e |
+| Shaper | OTA and rppd resistors | 2 e | 6.1 e | 6.2 e | 6.4 e |
 | Leakage | 1 pA shot noise | 3 e | 3.0 e | 3.0 e | 3.0 e |
-| Other blocks | core, test buffer, latch | | 0.5 e | 0.5 e | 0.6 e |
-| Total | | 40 e | 43.9 e | 47.5 e | 53.5 e |
+| Other blocks | core, test buffer, latch | | 0.6 e | 0.6 e | 0.7 e |
+| Total | | 40 e | 42.2 e | 45.8 e | 51.6 e |
 
-The current source M2 is the largest term, because it was made short to keep its gate leakage small (see the note on the source's gate leakage), and its gm is now close to a quarter of the input device's. The bias block's share comes mainly from the pseudo-resistor device and the cascode diodes. The total meets the specification's 100 e and the 60 e stretch row at every corner and temperature that has been run, with 58.3 e at fast_hot and 70 C the highest.
+The current source M2 is the largest term, because it was made short to keep its gate leakage small (note on the source's gate leakage), and its gm is close to a quarter of the input device's. The bias block's share comes mainly from the pseudo-resistor and the diodes behind `vpsrc`. The total meets the specification's 100 e and the 60 e stretch row at every corner and temperature run, from 40.4 e (slow_cold, 0 C) to 54.7 e (fast_hot, 70 C).
 
 ## Known limitations
 

@@ -11,13 +11,13 @@ The three corners of the specification move process, temperature, supply and pas
 
 ## Running the crossings
 
-The corners and benches are in `benches/crossings.toml`, which sits outside `signoff/` so that CI does not pick it up. To run every bench at every crossing (about two minutes on two cores), use:
+The corners and benches are in `benches/crossings.toml`, which sits outside `signoff/` so that CI does not pick it up. To run every bench at every crossing, four runs at a time, use:
 
 ```
 make crossings
 ```
 
-This runs `signoff sim benches/crossings.toml BENCH... --corner ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs -j 2 --out build/crossings` and fails while a row of that configuration is missed. To run one bench at one crossing, use:
+This runs `signoff sim benches/crossings.toml BENCH... --corner ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs -j 4 --out build/crossings` and fails while a row of that configuration is missed. To run one bench at one crossing, use:
 
 ```
 signoff sim benches/crossings.toml csa_wake --corner ss_cold_low_bcs --out build/crossings_csa_wake
