@@ -6,4 +6,4 @@ Only 3.6 mV of the 6.06 mV was the `vbl` diode's own threshold (0.3 um by 4 um).
 
 The reference diode is now two composite units, each two 2 um by 2 um devices in series by two in parallel, so the same current per unit sees four times the area. The baseline has its own feed, three by three units of the reference, into a PMOS mirror in strong inversion (2 um by 8 um, gm/I near 5 per volt). The diode is 2.5 um by 25 um. The `vbl` spread fell to 1.84 mV rms and the threshold's rising trip to 2.45 mV rms (`spread`, 16 seeds at tt, schematic). The composite reference sits 2.6 mV higher than a single unit, so every mirror of `vbn` carries about 5% more current, and power at tt rose from 56.2 to 60.2 uW (`power`, tt, schematic).
 
-With the rebuilt bias block merged and the drawn core in the channel, the channel sign-off run (`signoff run signoff/channel.toml`, front end schematic, core extracted, 16 samples at tt) gives 2.03 mV rms on `vbl`, 0.68 mV on the shaper's offset and 1.40 mV on the discriminator (`spread`), and a threshold spread of 26.3 e rms before trim and 4.7 e rms after it (`trim`), against 76.0 e before the change. Power at tt is 66.9 uW (`power`), the rise from 60.2 uW being the new unit, hysteresis and replica feeds of the bias block.
+With the rebuilt bias block merged and the drawn core in the channel, the channel sign-off run (`signoff run signoff/channel.toml`, front end schematic, core extracted, 16 samples at tt) gives 2.03 mV rms on `vbl`, 0.68 mV on the shaper's offset and 1.40 mV on the discriminator (`spread`), and a threshold spread of 26.3 e rms before trim and 4.7 e rms after it (`trim`), against 76.0 e before the change. Power at tt is 66.9 uW (`power`), up from 60.2 uW mostly through the `vfb` replica, which now copies one sixth of the input branch (about 4.4 uA at tt).
