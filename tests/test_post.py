@@ -7,20 +7,26 @@ from kosa_pulse import post
 from kosa_pulse.figures import FigureError, baseline_shift_e, worst
 
 
+def code_log(head, **columns):
+    """A bench log: the head lines, then NAME_cCODE = VALUE for each column's value at each code."""
+    lines = list(head)
+    for index, code in enumerate(post.CODES):
+        lines += [f"{name}_c{code} = {values[index]}" for name, values in columns.items()]
+    return "\n".join(lines) + "\n"
+
+
 def twopulse_log(shift_v, vfb_pp_v, hit_after_v):
     """A two-pulse log with per-code shifts, vfb excursions and HIT levels after the second pulse."""
-    lines = ["volts_per_e = 8e-05", "vdd_v = 1.2"]
-    for code, shift, swing, after in zip(post.CODES, shift_v, vfb_pp_v, hit_after_v):
-        lines += [
-            f"sh_before1_v_c{code} = 0.43",
-            f"sh_before2_v_c{code} = {0.43 + shift}",
-            f"hit_before2_v_c{code} = 1e-7",
-            f"hit_after2_v_c{code} = {after}",
-            f"vfb_max_v_c{code} = {0.25 + swing}",
-            f"vfb_min_v_c{code} = 0.25",
-            f"vunit_pp_mv_c{code} = {code / 10}",
-        ]
-    return "\n".join(lines) + "\n"
+    return code_log(
+        ["volts_per_e = 8e-05", "vdd_v = 1.2"],
+        sh_before1_v=[0.43] * 3,
+        sh_before2_v=[0.43 + shift for shift in shift_v],
+        hit_before2_v=[1e-7] * 3,
+        hit_after2_v=hit_after_v,
+        vfb_max_v=[0.25 + swing for swing in vfb_pp_v],
+        vfb_min_v=[0.25] * 3,
+        vunit_pp_mv=[code / 10 for code in post.CODES],
+    )
 
 
 def test_worst_picks_either_end_in_both_orders():
@@ -65,15 +71,7 @@ def test_twopulse_missing_code_fails():
 
 
 def wake_log(after_v, drift_mv):
-    lines = []
-    for code, after, drift in zip(post.CODES, after_v, drift_mv):
-        lines += [
-            f"vdd_v_c{code} = 1.2",
-            f"hit_before_v_c{code} = 1e-7",
-            f"hit_after_v_c{code} = {after}",
-            f"sh_drift_mv_c{code} = {drift}",
-        ]
-    return "\n".join(lines) + "\n"
+    return code_log([], vdd_v=[1.2] * 3, hit_before_v=[1e-7] * 3, hit_after_v=after_v, sh_drift_mv=drift_mv)
 
 
 def test_wake_takes_the_lowest_hit_and_the_largest_drift():
@@ -95,15 +93,13 @@ def write_dout(folder, code, edges_in_window):
 
 
 def ripple_log(control_after_v, trip_found=(1, 1, 1)):
-    lines = ["window_start_s = 5e-06", "window_stop_s = 25e-06"]
-    for code, after, found in zip(post.CODES, control_after_v, trip_found):
-        lines += [
-            f"trip_found_c{code} = {found}",
-            f"vdd_v_c{code} = 1.2",
-            f"control_before_v_c{code} = 1e-7",
-            f"control_after_v_c{code} = {after}",
-        ]
-    return "\n".join(lines) + "\n"
+    return code_log(
+        ["window_start_s = 5e-06", "window_stop_s = 25e-06"],
+        trip_found=trip_found,
+        vdd_v=[1.2] * 3,
+        control_before_v=[1e-7] * 3,
+        control_after_v=control_after_v,
+    )
 
 
 def test_ripple_adds_false_hits_over_codes(tmp_path):
