@@ -275,7 +275,10 @@ found five more cases.
      - planted fault catches nothing
      - The fault ties the core's tail bias pin to VDD at the top level, so
        the discriminator never fires and the control pulse of ``ripple``
-       is missed.
+       is missed. The plan had ``ripple`` print no ``false_hits`` after a
+       missed control pulse, but a run without a value is no catch, so
+       each code whose trip point is not found or whose control pulse
+       does not set HIT now counts as one false hit and the row fails.
      - ``[[fault]]`` ``core_tail_on_vdd`` on ``no_false_hit``
    * - E5
      - The test buffer's feedback and the replica loop were inside their
