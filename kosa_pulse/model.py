@@ -371,3 +371,28 @@ def release_e(threshold_e, hysteresis_e):
 
 def with_changes(parameters, **changes):
     return replace(parameters, **changes)
+
+
+# Parameters fitted by the model bench at tt (1.2 V, 27 C), signoff sim signoff/channel.toml
+# model --corner tt, with the front end schematic and the core extracted.
+TYPICAL = Parameters(
+    cf=5.0639e-15,
+    rise=32.71e-9,
+    i_forward=8.685e-12,
+    i_leak=1e-12,
+    i_gate=1.01e-12,
+    temp_c=27.0,
+    follower_gain=0.9908,
+    follower_r=22.61e3,
+    rs=193.6e3,
+    c1=3.605e-12,
+    rf=1.556e6,
+    c2=0.5146e-12,
+    ota_ugf=14.13e6,
+    c_vm=0.5924e-12,
+    white_v2=7.462e-13,
+    flicker_v2=2.844e-7,
+    offset_e=15.45,
+    lsb_e=18.63,
+    hysteresis_e=21.82,
+)
