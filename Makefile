@@ -20,7 +20,7 @@ CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest trim-model signoff crossings clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -61,13 +61,17 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # build everything, run the Python tests, then sign off every configuration
-test: clean-netlists netlists venv layout pytest signoff
+test: clean-netlists netlists venv layout pytest trim-model signoff
 
 clean-netlists:
 	rm -rf build/netlist
 
 pytest: venv
 	python3 -m pytest -v tests
+
+# trim 1000 model channels from their s-curves
+trim-model: venv
+	python3 -m kosa_pulse.trim_model
 
 signoff: netlists venv layout
 	@for config in $(CONFIGS); do \

@@ -23,7 +23,7 @@ from kosa_pulse.model_fit import (
 
 ROOT = Path(__file__).resolve().parent.parent
 CHARGES_E = (330, 1640, 3300)
-CSA_CHARGES_E = (1640, 3300)
+CSA_CHARGES_E = (330, 3300)
 CSA_RUN = 80e-6
 PULSE_AT = 2e-6
 DAC_CODES = (0, 16, 31)
@@ -292,7 +292,7 @@ def main():
         # whole channel
         run, log = simulate(folder, "channel", channel_deck(header, netlist, vdd))
         peaks = read_values(log, [f"channel_peak_v_{charge}" for charge in CHARGES_E])
-    except FigureError as error:
+    except (FigureError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -373,16 +373,16 @@ def with_changes(parameters, **changes):
     return replace(parameters, **changes)
 
 
-# Parameters fitted by the model bench at tt (1.2 V, 27 C), signoff sim signoff/channel.toml
-# model --corner tt, with the front end schematic and the core extracted.
+# Parameters fitted by the model bench at tt (1.2 V, 27 C) from its block runs, front end
+# schematic and core extracted: signoff sim signoff/channel.toml model --corner tt.
 TYPICAL = Parameters(
-    cf=5.0639e-15,
-    rise=32.71e-9,
-    i_forward=8.685e-12,
+    cf=5.0593e-15,
+    rise=33.18e-9,
+    i_forward=8.676e-12,
     i_leak=1e-12,
     i_gate=1.01e-12,
     temp_c=27.0,
-    follower_gain=0.9908,
+    follower_gain=0.9914,
     follower_r=22.61e3,
     rs=193.6e3,
     c1=3.605e-12,
@@ -390,9 +390,9 @@ TYPICAL = Parameters(
     c2=0.5146e-12,
     ota_ugf=14.13e6,
     c_vm=0.5924e-12,
-    white_v2=7.462e-13,
-    flicker_v2=2.844e-7,
-    offset_e=15.45,
-    lsb_e=18.63,
-    hysteresis_e=21.82,
+    white_v2=865.5e-9**2,
+    flicker_v2=532.8e-6**2,
+    offset_e=16.08,
+    lsb_e=19.39,
+    hysteresis_e=22.71,
 )

@@ -155,6 +155,20 @@ def run(channels=CHANNELS, seed=SEED, parameters=None, progress=None):
     return TrimRun(charges_e, hits, tables, fitted, widths, codes, noise_e)
 
 
+def plot_data(channels=CHANNELS, seed=SEED):
+    """S-curves (hit fractions by channel, code and step) and thresholds before and after trim."""
+    result = run(channels=channels, seed=seed)
+    return {
+        "charges_e": result.charges_e,
+        "fractions": result.hits / INJECTIONS,
+        "fitted_e": result.fitted_thresholds_e,
+        "codes": result.codes,
+        "untrimmed_e": result.untrimmed_e,
+        "trimmed_e": result.trimmed_e,
+        "noise_e": result.noise_e,
+    }
+
+
 def main():
     started = time.monotonic()
     print(f"trim_model: {CHANNELS} channels, {INJECTIONS} injections per step, seed {SEED}", flush=True)

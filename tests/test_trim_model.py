@@ -120,3 +120,10 @@ def test_run_is_deterministic():
     second = trim_model.run(channels=3, seed=2)
     assert np.array_equal(first.hits, second.hits)
     assert np.array_equal(first.codes, second.codes)
+
+
+def test_plot_data_holds_curves_and_both_spreads():
+    data = trim_model.plot_data(channels=2, seed=4)
+    assert data["fractions"].shape == (2, 32, len(data["charges_e"]))
+    assert data["fractions"].min() == 0 and data["fractions"].max() == 1
+    assert data["untrimmed_e"].shape == data["trimmed_e"].shape == (2,)
