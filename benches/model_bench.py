@@ -59,7 +59,7 @@ def csa_deck(header, netlist, vdd):
         "vinj inj 0 0",
         "cdet det 0 460f",
         f"ileak det 0 {DETECTOR_LEAK:g}",
-        f".param q_e=1640",
+        ".param q_e=1640",
         f"iq det 0 ac 1 pulse(0 {{q_e*1.602176634e-19/10n}} {PULSE_AT:g} 1n 1n 9n 1)",
         "iprobe 0 sfo dc 0 ac 0",
         "xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd 0 csa",
@@ -278,7 +278,7 @@ def main():
         )
 
         # noise at the CSA output
-        noise = fit_noise(load_columns(Path(folder / "csa" / "csa_noise.dat")), parameters)
+        noise = fit_noise(load_columns(folder / "csa" / "csa_noise.dat"), parameters)
         parameters = model.with_changes(parameters, **noise)
 
         # core: DAC steps, offset and hysteresis

@@ -1,7 +1,7 @@
 """Behavioural model of the channel."""
 
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import integrate, signal
@@ -54,9 +54,6 @@ class Parameters:
     offset_e: float = 0.0
     lsb_e: float = 19.5
     hysteresis_e: float = 25.0
-
-    def as_dict(self):
-        return asdict(self)
 
 
 def thermal_voltage(temp_c):

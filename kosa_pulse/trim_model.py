@@ -24,7 +24,6 @@ SEED = 1
 # extracted): 26.3 e rms before trim, LSB 19.0 to 20.1 e, 4.7 e rms after trim.
 UNTRIMMED_RMS_E = 26.3
 LSB_RANGE_E = (19.0, 20.1)
-TRANSISTOR_TRIMMED_RMS_E = 4.7
 
 
 class ScanError(ValueError):
@@ -93,7 +92,7 @@ def fit_scurve(charges_e, hits, injections):
         (centre, width), _ = optimize.curve_fit(
             scurve, charges_e[keep], fraction[keep], p0=(start_centre, start_width), maxfev=2000
         )
-    except (RuntimeError, optimize.OptimizeWarning) as error:
+    except (RuntimeError, ValueError) as error:
         raise ScanError(f"the error-function fit failed: {error}") from None
     if not (charges_e[0] <= centre <= charges_e[-1]):
         raise ScanError(f"the fitted 50% point {centre:.1f} e lies outside the scan")
