@@ -13,6 +13,7 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+COSIM := build/cosim/kosa_count_cosim.vvp
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
 CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc latch_edge core_step core_dc \
@@ -26,7 +27,12 @@ PYTHON_EXE ?= python3
 all: netlists venv
 	signoff sim $(CONFIG) fe55 --corner tt
 
-netlists: $(NETLISTS) build/netlist/kosa_channel_loops.spice
+netlists: $(NETLISTS) build/netlist/kosa_channel_loops.spice $(COSIM)
+
+# compile the counter for d_cosim in the count bench
+$(COSIM): benches/kosa_count_cosim.sv rtl/kosa_count.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s kosa_count_cosim -o $@ $^
 
 # open the channel's feedback loops for the loop benches
 build/netlist/kosa_channel_loops.spice: spice/kosa_channel.spice kosa_pulse/looptop.py $(NETLISTS)
@@ -57,7 +63,7 @@ venv: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,plots]'
 	touch $@
 
 # build everything, run the Python tests, then sign off every configuration
