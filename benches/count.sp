@@ -78,6 +78,10 @@ vtrim1 trim1_drive 0 0
 vtrim2 trim2_drive 0 0
 vtrim3 trim3_drive 0 0
 vtrim4 trim4_drive 0 {vdd}
+
+* the power-down inverter's output is a logic level with PD low; without this guess the
+* operating point of the trip sweep fails at slow_cold
+.nodeset v(xdut.xbias.pdb)={vdd}
 .endif
 
 .control
