@@ -69,8 +69,8 @@ btrim3 trim3_drive 0 v=v(vdd)*v(trim3_level)
 btrim4 trim4_drive 0 v=v(vdd)*v(trim4_level)
 
 .else
-* channel awake at code 16, cleared until 4 us; the counter stays out of these analyses,
-* because its Icarus engine can run in only one analysis of an ngspice process
+* channel awake at code 16 and cleared until 4 us, without the counter. Icarus runs in only
+* one analysis of an ngspice process, so the counter is left out until the counting transient.
 vclr clr_drive 0 pwl(0 {vdd} 4u {vdd} {4u+1n} 0)
 vpd pd_drive 0 0
 vtrim0 trim0_drive 0 0
@@ -126,26 +126,24 @@ tran 10n 69.6u
 meas tran vdd_v find v(vdd) at=57.9u
 meas tran pd_reset find v(pd_level) at=1.5u
 meas tran clr_reset find v(clr_level) at=1.5u
-meas tran trim_reset find v(trim4_level) at=1.5u
+meas tran trim4_reset find v(trim4_level) at=1.5u
 meas tran pd_release when v(pd_level)=0.5 fall=1
 meas tran clr_release when v(clr_level)=0.5 fall=1
 meas tran hit_before_v find v(hit) at=57.9u
 meas tran hit_peak_v max v(hit) from=58u to=60u
 meas tran hit_end_v find v(hit) at=67u
+meas tran dead_start when v(clr_level)=0.5 rise=2
+meas tran dead_end when v(clr_level)=0.5 fall=2
 let clr_hold_us = 1e6 * (clr_release - pd_release)
-echo "pd_reset = $&pd_reset"
-echo "clr_reset = $&clr_reset"
-echo "trim4_reset = $&trim_reset"
+let dead_us = 1e6 * (dead_end - dead_start)
 echo "clr_hold_us = $&clr_hold_us"
-echo "hit_before_v = $&hit_before_v"
-echo "hit_peak_v = $&hit_peak_v"
-echo "hit_end_v = $&hit_end_v"
+echo "dead_us = $&dead_us"
 
-* shift the count out, MSB first, each bit just before the next rising clock edge
+* shift the count out, MSB first, each bit 50 ns before the next rising clock edge
 let counts = 0
 let undefined_bits = 0
 let bit_index = 0
-while bit_index < 12
+while bit_index lt 12
   let t_sample = 67.25u + 200n*bit_index
   set t_sample_set = $&t_sample
   meas tran bit_level find v(read_level) at=$t_sample_set

@@ -20,6 +20,7 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 | 1640 e pulse at a 600 e threshold sets HIT | hit = 1 | 1 | 1 at every corner | `fe55` |
 | 1640 e through a falling INJ step sets HIT | (project row) | 1 | 1 at every corner | `fe55` |
 | Wake: PD release, clear at 50 us, 800 e pulse, codes 0, 16 and 31 | hit = 1 | 1 | 1 at every corner | `wake` |
+| Counter logic acting: VDD ramp, reset, wake, one 3300 e photon | counts exactly 1 | 1 | 1 at every corner | `count` (`signoff sim signoff/channel.toml count --corner CORNER`) |
 | ENC at 460 fF, .noise estimate | at most 100 e rms (stretch 60) | 45.8 e at 27 C | 40.4 to 54.7 e over 0, 27 and 70 C | `noise` |
 | Charge sensitivity at `sh` | 400 to 600 mV/fC | 495 mV/fC | 455 to 523 mV/fC | `gain` |
 | Cinj of the run, from the INJ step's charge | 5 fF nominal | 4.98 fF | 4.51 to 5.45 fF | `gain` |
@@ -43,13 +44,15 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 | Spread of `vbl`, shaper offset and discriminator trip, sigma | quoted | 2.03, 0.68, 1.40 mV | 16 mismatch samples at tt | `spread` |
 | Baseline of `sh` against temperature | quoted | +0.077 mV/K, +0.98 e/K | tt only, 0 to 70 C | `baseline` (`signoff sim signoff/channel.toml baseline --corner tt`) |
 
+In `count` the counter's RTL (`rtl/kosa_count.sv`) runs in Icarus through ngspice's `d_cosim` and drives CLR, PD and TRIM of the channel, with a 5 MHz clock of 1 ns edges. VDD ramps up in 1 us and reset is released at 1.6 us, which leaves PD at 1 and TRIM at 16. The bench then loads PD = 0 and TRIM = 16 through the configuration register, waits for the 256-clock hold of CLR (51.2 us after PD falls), sets `count_en`, sends one 3300 e photon at a 600 e threshold and reads the count out of the readout register. The threshold comes from the run's own sensitivity and code-16 trip point, measured first with the counter left out of the circuit, because Icarus can run in only one analysis of an ngspice process.
+
 The spread before trim was 76.0 e rms with the first bias block and the core's schematic. The `vbl` diode alone gave about 46 e of it; with a larger `vbl` diode, its own mirror and a reference of composite units it is 26.3 e rms on the extracted core (note on the baseline spread). The codes picked leave at least 12 codes of margin at each end of the DAC.
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run ends SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, and the largest step between adjacent codes at most 2.31 mV over 16 mismatch samples on the extracted netlist, against 4.4 mV (`core_dc`; 1.72 mV at the lowest sample). Its area is 3491 um2.
 
 The runs at the crossings of the ranges (fast silicon at the low supply, passives against transistors) are in the note on the crossings, made by `make crossings`. One case misses a project row there: the CSA settles 50.6 us after PD at ff, 70 C and 1.08 V with bcs passives, against 50 us.
 
-The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. What is not met or not built yet is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end: the Python model and trim procedure, the counter with its logic bench, reset test and flow, the whole-channel count, their two planted faults, the datasheet, and the crossing case above.
+The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. What is not met or not built yet is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end: the Python model and trim procedure, the counter with its logic bench, reset test and flow, their two planted faults, the datasheet, and the crossing case above.
 
 ## Layout
 
@@ -81,6 +84,7 @@ make        # netlist the leaves from xschem, then run fe55 at tt through signof
 make test   # rebuild the netlists, draw the core, run the Python tests, then signoff run on each configuration in signoff/
 make layout      # draw the core in Magic: build/gds/core.gds
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
+make plots       # datasheet plots in doc/plots from bench runs at tt, slow_cold and fast_hot, outside CI
 ```
 
 `make test` is what continuous integration calls (`.ci/run`). To run one bench at one corner while you work:
@@ -99,7 +103,7 @@ The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `ben
 | `spice/kosa_channel.spice` | channel top level |
 | `benches/` | ngspice decks, the shared testbench harness, the trim search and the crossings configuration `crossings.toml` |
 | `layout/` | Magic script that draws the core, and the script that draws its picture |
-| `kosa_pulse/` | Python package: bench figures, loop-gain margins, the trim code picker and the generator of the loop benches' top level |
+| `kosa_pulse/` | Python package: bench figures, loop-gain margins, the trim code picker, the generator of the loop benches' top level and the datasheet plots |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design note on the CSA, design review table, layout picture, notes on design failures |
+| `doc/` | design note on the CSA, design review table, layout picture, datasheet plots (`doc/plots/`, made by `make plots`), notes on design failures |
 | `tests/` | Python tests, their cases, and the planted faults under `tests/faults/` |
