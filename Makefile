@@ -21,7 +21,7 @@ CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings plots clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -58,6 +58,12 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png
 
+.PHONY: plots
+
+# datasheet plots from bench runs at three corners, outside CI
+plots: netlists venv layout
+	python3 -m kosa_pulse.plots
+
 # install the Python package and its test tools
 venv: $(VENV)/installed
 
@@ -84,10 +90,6 @@ signoff: netlists venv layout
 # run each block's shortest bench at the crossings of its ranges, outside CI
 crossings: netlists venv
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
-
-# datasheet plots from bench runs at three corners, outside CI
-plots: netlists venv layout
-	python3 -m kosa_pulse.plots
 
 clean:
 	rm -rf build
