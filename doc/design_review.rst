@@ -42,7 +42,8 @@ row in ``signoff/pending``.
      - Edge-set latch with a dominant clear. The counter rules (40-clock clear,
        clear during reset and after PD, shadow register) belong to the counter.
      - latch bench ``latch_edge`` (clear released while ``dout`` is high);
-       ``count`` and the logic bench are pending with the counter
+       ``count`` (the counter in d_cosim, one 3300 e photon gives exactly one
+       count at every corner); the logic bench
    * - R4
      - Charge referred to INJ at a nominal capacitance can't see the cap corner,
        because Cinj and Cf move together. A true 385 mV/fC at slow_cold would
@@ -267,8 +268,9 @@ found five more cases.
      - mode (power-up)
      - Reset puts PD at 1 and TRIM at 16, and the 256-clock hold of CLR
        also starts at reset release.
-     - open: a rule of the counter, which is not built (``counter`` in
-       ``signoff/pending``)
+     - ``count``: VDD ramp, reset released at 1.6 us, PD and TRIM at 1 and
+       16 out of reset, CLR released 256 clocks after PD falls, one count at
+       every corner; the logic bench's reset cases
    * - E4
      - With the drawn core in the channel, a fault planted in the core's
        schematic no longer reaches the simulation.
