@@ -17,7 +17,7 @@ foreach charge 330 660 1000 1640 2000 2640 3300
   meas tran low min v(xdut.sh) from=8u to=14u
   let peak = base - low
   echo "peak_v_$charge = $&peak"
-  wrdata sh_pulse_$charge.txt v(xdut.sh)
+  wrdata sh_pulse_$charge v(xdut.sh)
 end
 .endc
 .end

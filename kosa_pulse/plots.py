@@ -91,7 +91,7 @@ def draw_pulses(spec, path):
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(7.5, 2.8), sharey=True, dpi=100)
     for axis, corner in zip(axes, CORNERS):
         for charge in PULSE_CHARGES_E:
-            time, value = read_waveform(spec / "linearity" / corner / f"sh_pulse_{charge}.txt")
+            time, value = read_waveform(spec / "linearity" / corner / f"sh_pulse_{charge}")
             time_us, pulse = pulse_mv(time, value)
             keep = (time_us > -1) & (time_us < 6)
             axis.plot(time_us[keep], pulse[keep], label=f"{charge} e", linewidth=1.2)
@@ -122,7 +122,7 @@ def draw_enc(enc, path):
     axis.tick_params(labelsize=7)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="lower right", ncol=2)
-    axis.set_title(f"ENC, signoff sim noise (.noise)\n{SOURCE}", fontsize=8)
+    axis.set_title(f"ENC, signoff sim noise (.noise), each corner's process and supply\n{SOURCE}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, metadata=METADATA)
     plt.close(figure)

@@ -46,6 +46,12 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 
 In `count` the counter's RTL (`rtl/kosa_count.sv`) runs in Icarus through ngspice's `d_cosim` and drives CLR, PD and TRIM of the channel, with a 5 MHz clock of 1 ns edges. VDD ramps up in 1 us and reset is released at 1.6 us, which leaves PD at 1 and TRIM at 16. The bench then loads PD = 0 and TRIM = 16 through the configuration register, waits for the 256-clock hold of CLR (51.2 us after PD falls), sets `count_en`, sends one 3300 e photon at a 600 e threshold and reads the count out of the readout register. The threshold comes from the run's own sensitivity and code-16 trip point, measured first with the counter left out of the circuit, because Icarus can run in only one analysis of an ngspice process.
 
+The plots below are made by `make plots` from `signoff sim` runs of `linearity` (the pulse at `sh` for 330, 1640 and 3300 e) and `noise` (ENC at 0, 27 and 70 C with each corner's process and supply), at tt, slow_cold and fast_hot, on the schematic channel with the extracted core.
+
+![Pulse at sh](doc/plots/pulse_sh.png)
+
+![ENC over temperature](doc/plots/enc_temperature.png)
+
 The spread before trim was 76.0 e rms with the first bias block and the core's schematic. The `vbl` diode alone gave about 46 e of it; with a larger `vbl` diode, its own mirror and a reference of composite units it is 26.3 e rms on the extracted core (note on the baseline spread). The codes picked leave at least 12 codes of margin at each end of the DAC.
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run ends SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, and the largest step between adjacent codes at most 2.31 mV over 16 mismatch samples on the extracted netlist, against 4.4 mV (`core_dc`; 1.72 mV at the lowest sample). Its area is 3491 um2.
