@@ -1,5 +1,7 @@
 // kosa-pulse counter logic
 
+`timescale 1ns / 1ps
+
 module kosa_count (
   input  logic       clk,
   input  logic       rst_n,
@@ -105,7 +107,7 @@ module kosa_count (
   // falls WAKE_CLOCKS edges after the later of PD falling and reset release.
   assign pd_next = cfg_load ? cfg_data[5] : pd;
   assign dead_next = (dead != 0) ? dead - 6'd1 : (hit_sync ? 6'(DEAD_CLOCKS) : 6'd0);
-  assign wake_next = pd_next ? 9'(WAKE_CLOCKS) : ((wake != 0) ? wake - 9'd1 : 9'd0);
+  assign wake_next = pd ? 9'(WAKE_CLOCKS) : ((wake != 0) ? wake - 9'd1 : 9'd0);
 
   always_ff @(posedge clk or negedge reset_sync) begin
     if (!reset_sync) begin
