@@ -20,7 +20,7 @@ CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest signoff crossings logic logic-reset flow clean
 
 # build the netlists and run the main job at typical
 all: netlists venv
@@ -78,6 +78,16 @@ signoff: netlists venv layout
 # run each block's shortest bench at the crossings of its ranges, outside CI
 crossings: netlists venv
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
+
+# run the counter's testbench, reset test and flow by hand
+logic:
+	tests/logic/run.sh logic
+
+logic-reset:
+	tests/logic/run.sh logic_reset
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
