@@ -103,6 +103,6 @@ From `signoff sim signoff/channel.toml BENCH --corner tt` on this RTL. The logic
 | Routing plus DRC violations | 0 | 11, not met | `flow` |
 | Slew, load and fanout violations, slow and fast | | 0 | `flow` |
 
-The 11 DRC errors are all global density rules (Activ, GatPoly, Metal1 to Metal5 and the Metal1 to Metal3 fill rules). On this 160 um by 160 um block the flow's metal fill reaches 15 to 28% on Metal1 to Metal5 against the deck's minimum of 35%, and the kit's Activ and GatPoly filler fills only inside a seal ring. The row stays open, with its reason in `signoff/pending`.
+The 11 DRC errors are all global density rules (Activ, GatPoly, Metal1 to Metal5 and the Metal1 to Metal3 fill rules). On this 160 um by 160 um block the flow's metal fill reaches 14 to 28% on Metal1 to Metal5 against the deck's minimum of 35%, and the kit's Activ and GatPoly filler fills only inside a seal ring. The row stays open, with its reason in `signoff/pending`.
 
 With the patch `tests/faults/clear_only_counted.patch`, which starts the clear only for counted edges, `logic` fails in `p2_sequence` (434 failures), and signoff's fault check reports it caught by the row `logic_bench`.
