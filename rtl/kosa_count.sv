@@ -23,11 +23,11 @@ module kosa_count (
   localparam int WAKE_CLOCKS = 256;
   localparam logic [4:0] TRIM_RESET = 5'd16;
 
-  logic       reset_meta;
-  logic       reset_sync;
-  logic       hit_meta;
-  logic       hit_sync;
-  logic       hit_last;
+  logic        reset_meta;
+  logic        reset_sync;
+  logic        hit_meta;
+  logic        hit_sync;
+  logic        hit_last;
   logic [11:0] count;
   logic [11:0] read_data;
   logic [5:0]  cfg_data;
@@ -102,7 +102,7 @@ module kosa_count (
     end
   end
 
-  // time the dead time and the wake hold
+  // time the clear and the wake hold
   // The wake hold starts full at reset and reloads while PD is set, so CLR
   // falls WAKE_CLOCKS edges after the later of PD falling and reset release.
   assign pd_next = cfg_load ? cfg_data[5] : pd;
