@@ -20,7 +20,7 @@
 | `pd` | output | 1 | PD of the channel, 1 powers it down |
 | `trim` | output | 5 | TRIM[4:0] of the discriminator's trim DAC |
 
-Every port is a plain scalar or vector of `logic`, so the module can run under ngspice's `d_cosim` with Icarus as it is.
+Every port is a plain scalar or vector of `logic`, so the module can run under ngspice's `d_cosim` with Icarus as it is. Compile it with `iverilog -g2012`.
 
 ## Registers
 
