@@ -26,8 +26,10 @@ export CTS_CLUSTER_DIAMETER = 60
 export MAKE_TRACKS = $(KOSA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(KOSA_ROOT)/flow/fastroute.tcl
 
-# Fill without decap cells
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Fill the rows without decap cells
+# The wide fill cells carry dummy Activ and GatPoly, which the block needs
+# for the kit's density window.
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
-# Fill the metal layers to the kit's density window
-export USE_FILL = 1
+# Leave the layer fill to flow/fill.py
+export USE_FILL = 0

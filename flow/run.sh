@@ -19,6 +19,8 @@ export KOSA_ROOT=$root
 for tool in yosys openroad klayout make; do
   command -v "$tool" >/dev/null || { echo "flow: $tool is not installed" >&2; exit 1; }
 done
+python=${PYTHON_EXE:-python3}
+"$python" -c 'import klayout.db' 2>/dev/null || { echo "flow: $python has no klayout module" >&2; exit 1; }
 test -f "$flow_home/Makefile" || { echo "flow: no stock flow in $flow_home" >&2; exit 1; }
 test -d "$platform_dir" || { echo "flow: the ihp-sg13g2 platform is missing" >&2; exit 1; }
 
@@ -31,8 +33,8 @@ results=$work/results/ihp-sg13g2/kosa_count/base
 reports=$work/reports/ihp-sg13g2/kosa_count/base
 logs=$work/logs/ihp-sg13g2/kosa_count/base
 
-# run the flow to the routed and filled layout, then the kit's DRC
-for target in synth floorplan place cts route finish drc; do
+# run the flow to the routed layout
+for target in synth floorplan place cts route finish; do
   echo "flow: $target"
   if ! "${flow[@]}" "$target" >"$work/$target.log" 2>&1; then
     tail -20 "$work/$target.log" >&2
@@ -40,6 +42,38 @@ for target in synth floorplan place cts route finish drc; do
     exit 1
   fi
 done
+
+# fill the final layout
+echo "flow: fill"
+gds=$results/6_final.gds
+"$python" "$root/flow/fill.py" "$gds" "$work/6_filled.gds" >"$work/fill.log" 2>&1 \
+  || { tail -20 "$work/fill.log" >&2; echo "flow: fill failed, see $work/fill.log" >&2; exit 1; }
+sed 's/^/  /' "$work/fill.log"
+mv "$work/6_filled.gds" "$gds"
+filled=$(cksum <"$gds")
+
+# check the filled layout with the kit's deck
+# The drc target would merge the GDS again over the fill, so make takes the
+# final GDS as it is (-o).
+echo "flow: drc"
+if ! "${flow[@]}" -o "$gds" drc >"$work/drc.log" 2>&1; then
+  tail -20 "$work/drc.log" >&2
+  echo "flow: drc failed, see $work/drc.log" >&2
+  exit 1
+fi
+[ "$(cksum <"$gds")" = "$filled" ] || { echo "flow: the drc target replaced the filled GDS" >&2; exit 1; }
+
+# check the filler shapes with the kit's full deck
+# The flow's deck has the density rules but no rule on the filler shapes
+# themselves, so the full deck's filler rules are counted as well.
+echo "flow: filler rules"
+klayout -zz -rd in_gds="$gds" -rd report_file="$work/filler_drc.lyrdb" \
+  -r "$platform_dir/drc/sg13g2_maximal.lydrc" >"$work/filler_drc.log" 2>&1 \
+  || { tail -20 "$work/filler_drc.log" >&2; echo "flow: the full deck failed" >&2; exit 1; }
+filler=$(awk -F': ' '
+  FNR == NR { if ($2 ~ /^[0-9]+$/) minimal[$1] = 1; next }
+  $1 ~ /Fil\./ && $2 ~ /^[0-9]+$/ && !($1 in minimal) { rules++; count += $2 }
+  END { if (rules > 0) print count }' "$logs/6_drc.log" "$work/filler_drc.log")
 
 # report the synthesised size
 cells=$(awk '$NF == "cells" { print $1 }' "$reports/synth_stat.txt" | tail -1)
@@ -86,13 +120,13 @@ done
 # count routing and DRC violations
 route=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -1 | grep -o '[0-9]*$' || true)
 drc=$(cat "$reports/6_drc_count.rpt" 2>/dev/null || true)
-echo "flow: $route routing violations, $drc DRC violations"
+echo "flow: $route routing violations, $drc DRC violations, $filler filler rule violations"
 
-for value in "$route" "$drc"; do
+for value in "$route" "$drc" "$filler"; do
   [[ "$value" =~ ^[0-9]+$ ]] || { echo "flow: the violation counts could not be read" >&2; exit 1; }
 done
 
-violations=$((route + drc))
+violations=$((route + drc + filler))
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $violations"

@@ -57,6 +57,30 @@ Reset is asynchronous: while `rst_n` is low, every output takes its reset value 
 
 CLR is held while reset is asserted, while PD is 1, and for 256 clocks (51.2 us) after PD falls. CLR falls on exactly the 256th clock edge after the edge on which the strobe clears PD. The same 256-clock hold starts at the release of reset, because the channel runs the same wake after power-up as after PD. Since reset puts PD at 1, the hold after power-up ends 256 clocks after you first load PD = 0.
 
+## Fill
+
+The block is 160 um by 160 um. The kit's DRC deck holds the whole block to global density windows, and the cells and wiring alone fall short on every layer, so the layout is filled in two steps. The placer fills the free row space with `sg13g2_fill_8` and `sg13g2_fill_4`, which carry dummy Activ and GatPoly, and closes the last gaps with `sg13g2_fill_2` and `sg13g2_fill_1`. `flow/fill.py` then draws the kit's filler layers (datatype 22) into the final GDS, at least 1 um inside the block's edge, with the keep-outs of the kit's filler macros.
+
+| Layers | Filler shapes | Keep-outs |
+|---|---|---|
+| Activ, GatPoly | 4.4 um by 3.4 um Activ blocks, each crossed by a 5 um by 1.4 um GatPoly bar, in rows and then turned upright, and 1.4 um squares with 2.4 um by 0.8 um bars in what is left | Activ filler 0.42 um from Activ, 1.1 um from GatPoly and Cont and 1 um from NWell edges, GatPoly filler 1.1 um from Activ, GatPoly, Cont, pSD and NWell edges |
+| Metal1 to Metal5 | squares of 2 um plus the distance, then 4 um by 2 um bars both ways, then 1 um squares, all spaced by the distance (1.0, 0.6, 0.8, 1.2 and 1.2 um) | 0.42 um from the layer's metal |
+| TopMetal1, TopMetal2 | 5 um by 10 um bars, 3.05 um apart | 3 um from the layer's metal |
+
+| Layer | Window | Cells and wiring | Filled |
+|---|---|---|---|
+| Activ | 35 to 55% | 19.5% | 40.0% |
+| GatPoly | at least 15% | 16.3% | 26.1% |
+| Metal1 | 35 to 60% | 15.0% | 43.2% |
+| Metal2 | 35 to 60% | 3.3% | 46.2% |
+| Metal3 | 35 to 60% | 2.8% | 43.8% |
+| Metal4 | 35 to 60% | 0.5% | 46.9% |
+| Metal5 | 35 to 60% | 1.0% | 47.4% |
+| TopMetal1 | 25 to 70% | 15.4% | 45.8% |
+| TopMetal2 | 25 to 70% | 15.8% | 43.1% |
+
+The merged GDS without the layer fill stays in `build/flow` as `6_1_merged.gds`, and `6_final.gds` holds the filled block. The parasitics that time the block are extracted from the routed database, which has no layer fill, so the timing figures leave out the fill's coupling to the wires.
+
 ## Verification
 
 Each bench is a command bench of `signoff/channel.toml` with no corners. You can run each by hand from the project's root, where a mismatch or an unknown output makes it exit non-zero:
@@ -86,7 +110,7 @@ flow/run.sh                     # or make flow
 
 `logic_reset` (`tests/logic/kosa_count_reset_tb.sv`) starts with every input unknown, asserts reset between clock edges, defines the inputs at release and runs through the wake, a readout and a configuration. It prints `unknown_outputs`, the number of output bits that were X or Z at any falling edge from the assertion of reset on, on the RTL and on the gate netlist.
 
-`flow` runs the stock OpenROAD flow scripts of the ihp-sg13g2 platform on `flow/config.mk` in `build/flow`, with the constraints in `flow/kosa_count.sdc`: synthesis through Yosys's `read_slang`, floorplan, placement, clock tree, routing, metal fill and the kit's DRC deck. The flow repairs the slow and the fast corner together. After it, `flow/timing.tcl` times the routed layout with OpenRCX parasitics and the SDC's 5% derate in one OpenROAD session for each corner, and the script prints the worst setup and hold slack of both, and the routing plus DRC violations. It fails when any step fails, when a figure can't be read, or when the constraints leave an endpoint or port unchecked. The asynchronous inputs `hit` and `rst_n` have a 10 ns bound on their wire delay into the synchronisers and no hold check, and that bound sets the worst setup slack.
+`flow` runs the stock OpenROAD flow scripts of the ihp-sg13g2 platform on `flow/config.mk` in `build/flow`, with the constraints in `flow/kosa_count.sdc`: synthesis through Yosys's `read_slang`, floorplan, placement, clock tree, routing and fill cells. The flow repairs the slow and the fast corner together. `flow/fill.py` then fills the final GDS, and the flow's `drc` target runs the kit's deck (`sg13g2_minimal.lydrc`) on it. That deck checks the densities but not the filler shapes, so the kit's full deck (`sg13g2_maximal.lydrc`) also runs, and its filler rules count as DRC violations too. After it, `flow/timing.tcl` times the routed layout with OpenRCX parasitics and the SDC's 5% derate in one OpenROAD session for each corner, and the script prints the worst setup and hold slack of both, and the routing plus DRC violations. It fails when any step fails, when a figure can't be read, or when the constraints leave an endpoint or port unchecked. The asynchronous inputs `hit` and `rst_n` have a 10 ns bound on their wire delay into the synchronisers and no hold check, and that bound sets the worst setup slack.
 
 ## Results
 
@@ -99,10 +123,9 @@ From `signoff sim signoff/channel.toml BENCH --corner tt` on this RTL. The logic
 | Worst setup slack, slow and fast | at least 0 ns | 9.635 ns (slow), 9.851 ns (fast) | `flow` |
 | Worst hold slack, slow and fast | at least 0 ns | 0.332 ns (slow), 0.115 ns (fast) | `flow` |
 | Routing violations | | 0 | `flow` |
-| DRC violations, kit deck | | 11 | `flow` |
-| Routing plus DRC violations | 0 | 11, not met | `flow` |
+| DRC violations, kit deck | | 0 | `flow` |
+| Filler rule violations, full deck | | 0 | `flow` |
+| Routing plus DRC violations | 0 | 0 | `flow` |
 | Slew, load and fanout violations, slow and fast | | 0 | `flow` |
-
-The 11 DRC errors are all global density rules (Activ, GatPoly, Metal1 to Metal5 and the Metal1 to Metal3 fill rules). On this 160 um by 160 um block the flow's metal fill reaches 14 to 28% on Metal1 to Metal5 against the deck's minimum of 35%, and the kit's Activ and GatPoly filler fills only inside a seal ring. The row stays open, with its reason in `signoff/pending`.
 
 With the patch `tests/faults/clear_only_counted.patch`, which starts the clear only for counted edges, `logic` fails in `p2_sequence` (434 failures), and signoff's fault check reports it caught by the row `logic_bench`.
