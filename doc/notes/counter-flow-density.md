@@ -15,4 +15,4 @@ The wide fill cells alone raised Activ from 17.0 to 19.5% and GatPoly from 12.1 
 
 A smaller die was not tried. The platform's power ring needs the 17.5 um core margin, so a smaller core leaves a larger share of the block to the margin, which only filler can cover.
 
-The kit's full deck (`sg13g2_maximal.lydrc`) gives 0 errors on the filled block and 14 density errors on the same block without the layer fill, and no other rule fails. In a copy of the filled GDS with one Metal2 filler square 0.2 um from a wire and one 0.5 um wide, its filler rules reported 5 errors (`M2Fil.a1`, `M2Fil.b`, `M2Fil.c`), which the flow counts among its DRC violations. With the fill and the full deck the flow takes about 2 minutes 15 seconds on 2 cores.
+The kit's full deck (`sg13g2_maximal.lydrc`) gives 0 errors on the filled block and 14 density errors on the same block without the layer fill, and no other rule fails. In a copy of the filled GDS with one Metal2 filler square 0.2 um from a wire and one 0.5 um wide, its filler rules reported 5 errors (`M2Fil.a1`, `M2Fil.b`, `M2Fil.c`), which the flow counts among its DRC violations. With the fill and the full deck the flow took 2 min 14 s and 2 min 41 s in two runs on 2 cores.
