@@ -59,7 +59,7 @@ CLR is held while reset is asserted, while PD is 1, and for 256 clocks (51.2 us)
 
 ## Fill
 
-The block is 160 um by 160 um. The kit's DRC deck holds the whole block to global density windows, and the cells and wiring alone fall short on every layer, so the layout is filled in two steps. The placer fills the free row space with `sg13g2_fill_8` and `sg13g2_fill_4`, which carry dummy Activ and GatPoly, and closes the last gaps with `sg13g2_fill_2` and `sg13g2_fill_1`. `flow/fill.py` then draws the kit's filler layers (datatype 22) into the final GDS, at least 1 um inside the block's edge, with the keep-outs of the kit's filler macros.
+The block is 160 um by 160 um. The kit's DRC deck holds the whole block to global density windows, and the cells and wiring alone fall short on every layer, so the layout is filled in two steps. After routing, the flow fills the free row space with `sg13g2_fill_8` and `sg13g2_fill_4`, which carry dummy Activ and GatPoly, and closes the last gaps with `sg13g2_fill_2` and `sg13g2_fill_1`. `flow/fill.py` then draws the kit's filler layers (datatype 22) into the final GDS, at least 1 um inside the block's edge, with the keep-outs of the kit's filler macros.
 
 | Layers | Filler shapes | Keep-outs |
 |---|---|---|
