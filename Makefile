@@ -58,6 +58,12 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png
 
+.PHONY: area
+
+# estimate the leaves' area from their devices, scaled by the drawn core
+area: netlists
+	python3 -m kosa_pulse.area build/netlist build/signoff/core/report.json
+
 .PHONY: plots
 
 # datasheet plots from bench runs at three corners, outside CI

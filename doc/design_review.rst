@@ -24,7 +24,8 @@ row in ``signoff/pending``.
      - binding row
      - PMOS source follower after the CSA and one active shaper stage (Rs and
        C1 into the virtual ground, Rf parallel to C2)
-     - ``gain`` at every corner; ``model`` (pending)
+     - ``gain`` at every corner; ``model`` (row ``model_agreement``, 0.94 to
+       1.94%)
    * - R2
      - A resistive first stage multiplies the shaper amplifier's offset by 11,
        so the untrimmed spread exceeds the DAC range for some seeds. With 31
@@ -43,7 +44,8 @@ row in ``signoff/pending``.
        clear during reset and after PD, shadow register) belong to the counter.
      - latch bench ``latch_edge`` (clear released while ``dout`` is high);
        ``count`` (the counter in d_cosim, one 3300 e photon gives exactly one
-       count at every corner); the logic bench
+       count at every corner); ``logic`` (cases ``hit_after_clear`` and
+       ``p2_sequence``)
    * - R4
      - Charge referred to INJ at a nominal capacitance can't see the cap corner,
        because Cinj and Cf move together. A true 385 mV/fC at slow_cold would
@@ -61,7 +63,8 @@ row in ``signoff/pending``.
      - I_F near three times leakage plus gate current; Mf's law in the model;
        one pulse a run or pulses 60 us apart
      - ``noise``; ``twopulse`` (project rows ``twopulse_hit`` and
-       ``twopulse_shift``); ``model`` (pending)
+       ``twopulse_shift``); ``model``, whose Mf law gives 88.2 to 94.0 e of
+       baseline shift after 3300 e against 87.8 to 95.2 e on transistors
    * - R6
      - The input device's gate current also flows through Mf and is as large as
        the leakage.
@@ -132,7 +135,8 @@ that is not built yet, carried into that part's open item.
      - The counter must start its 40-clock clear whenever the synchronised
        HIT is high, whatever ``count_en`` is, and let ``count_en`` gate only
        the increment. Its logic bench must include this sequence.
-     - open: the counter is not built (``counter`` in ``signoff/pending``)
+     - ``logic`` (case ``p2_sequence``) and the planted fault
+       ``clear_only_counted``, which the logic bench catches
    * - P3
      - INJ had no stated polarity. A rising step pushes charge into DET, the
        shaper output rises, and HIT never sets, so the production s-curve is
@@ -220,7 +224,7 @@ says otherwise.
      - Quote the coefficient; the trim steps set VTH at the operating
        temperature
      - bench ``baseline`` (tt, 0, 27 and 70 C): +0.077 mV/K, +0.98 e/K (``signoff sim signoff/channel.toml baseline --corner tt``); in the README,
-       and in the datasheet (pending)
+       and in the datasheet
    * - D6
      - The three departures from the plan (below) were read.
      - none beyond D1 and D2
@@ -270,7 +274,8 @@ found five more cases.
        also starts at reset release.
      - ``count``: VDD ramp, reset released at 1.6 us, PD and TRIM at 1 and
        16 out of reset, CLR released 256 clocks after PD falls, one count at
-       every corner; the logic bench's reset cases
+       every corner; ``logic`` (cases ``wake_after_reset`` and
+       ``wake_strobe_at_release``)
    * - E4
      - With the drawn core in the channel, a fault planted in the core's
        schematic no longer reaches the simulation.

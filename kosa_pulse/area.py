@@ -1,5 +1,6 @@
 """Area estimate of the channel's leaves"""
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -75,7 +76,16 @@ def main(folder, core_drawn_um2):
     print(f"mim_um2 = {total_mim:.0f}")
 
 
+def core_area_um2(report):
+    """The drawn core's area from the core's sign-off report."""
+    try:
+        figures = json.loads(Path(report).read_text())["figures"]
+        return float(figures["core.area_um2"])
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"area: no core.area_um2 in {report} ({error}); run signoff run signoff/core.toml first")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m kosa_pulse.area NETLIST_FOLDER CORE_DRAWN_UM2")
-    main(sys.argv[1], float(sys.argv[2]))
+        raise SystemExit("usage: python3 -m kosa_pulse.area NETLIST_FOLDER CORE_REPORT_JSON")
+    main(sys.argv[1], core_area_um2(sys.argv[2]))

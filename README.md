@@ -21,6 +21,12 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 | 1640 e through a falling INJ step sets HIT | (project row) | 1 | 1 at every corner | `fe55` |
 | Wake: PD release, clear at 50 us, 800 e pulse, codes 0, 16 and 31 | hit = 1 | 1 | 1 at every corner | `wake` |
 | Counter logic acting: VDD ramp, reset, wake, one 3300 e photon | counts exactly 1 | 1 | 1 at every corner | `count` (`signoff sim signoff/channel.toml count --corner CORNER`) |
+| Model against transistors on sensitivity, 330, 1640 and 3300 e | at most 5% | 1.12% | 0.94 to 1.94% | `model` (model and transistors) |
+| Threshold dispersion on the model, 1000 channels, s-curves through Cinj | quoted | 26.1 e rms before, 6.0 e rms after trim | tt only | `make trim-model` (model) |
+| Counter testbench mismatches, RTL and gates | none | 0 | no corners | `logic` (Icarus) |
+| Counter outputs unknown after reset | none | 0 | no corners | `logic_reset` (Icarus) |
+| Counter worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 9.635 ns, 0.115 ns | slow and fast Liberty corners | `flow` (routed layout) |
+| Counter routing and DRC violations, fill included | none | 0 | | `flow` (routed layout) |
 | ENC at 460 fF, .noise estimate | at most 100 e rms (stretch 60) | 45.8 e at 27 C | 40.4 to 54.7 e over 0, 27 and 70 C | `noise` |
 | Charge sensitivity at `sh` | 400 to 600 mV/fC | 495 mV/fC | 455 to 523 mV/fC | `gain` |
 | Cinj of the run, from the INJ step's charge | 5 fF nominal | 4.98 fF | 4.51 to 5.45 fF | `gain` |
@@ -58,7 +64,7 @@ The drawn core has its own configuration, `signoff/core.toml`, whose run ends SI
 
 The runs at the crossings of the ranges (fast silicon at the low supply, passives against transistors) are in the note on the crossings, made by `make crossings`. One case misses a project row there: the CSA settles 50.6 us after PD at ff, 70 C and 1.08 V with bcs passives, against 50 us.
 
-The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. What is not met or not built yet is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end: the Python model and trim procedure, the counter with its logic bench, reset test and flow, their two planted faults, the datasheet, and the crossing case above.
+The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. The datasheet for a chip team that integrates the macro is *kosa-pulse datasheet* (`doc/datasheet.md`). The model and the trim procedure are described in *Channel model and trim procedure*, and the counter in *Counter logic*. What is not met is listed, with its reason, in `signoff/pending`, and `make test` prints that list at the end: today only the crossing case above.
 
 ## Layout
 
@@ -83,7 +89,7 @@ The core (discriminator and trim DAC) is drawn by `layout/core.tcl`, a Magic scr
 
 ## Building and testing
 
-You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are two configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist) and `signoff/channel.toml` (the whole channel).
+You need ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are two configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist) and `signoff/channel.toml` (the whole channel).
 
 ```
 make        # netlist the leaves from xschem, then run fe55 at tt through signoff sim
@@ -91,6 +97,9 @@ make test   # rebuild the netlists, draw the core, run the Python tests, then si
 make layout      # draw the core in Magic: build/gds/core.gds
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
 make plots       # datasheet plots in doc/plots from bench runs at tt, slow_cold and fast_hot, outside CI
+make trim-model  # the trim procedure on the model, 1000 channels (part of make test)
+make logic       # the counter's testbench in Icarus (also make logic-reset, make flow)
+make area        # area estimate of the leaves from their devices
 ```
 
 `make test` is what continuous integration calls (`.ci/run`). To run one bench at one corner while you work:
@@ -107,9 +116,11 @@ The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `ben
 |---|---|
 | `xschem/` | leaf schematics: `csa`, `shaper`, `core` (`disc` and `tdac`), `latch`, `tbuf`, `bias` |
 | `spice/kosa_channel.spice` | channel top level |
+| `rtl/` | counter logic `kosa_count` |
+| `flow/` | stock OpenROAD flow of the counter, its constraints and the layer fill |
 | `benches/` | ngspice decks, the shared testbench harness, the trim search and the crossings configuration `crossings.toml` |
 | `layout/` | Magic script that draws the core, and the script that draws its picture |
-| `kosa_pulse/` | Python package: bench figures, loop-gain margins, the trim code picker, the generator of the loop benches' top level and the datasheet plots |
+| `kosa_pulse/` | Python package: the channel model and its fits, the trim procedure, bench figures, loop-gain margins, the trim code picker, the generator of the loop benches' top level, the area estimate and the datasheet plots |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design note on the CSA, design review table, layout picture, datasheet plots (`doc/plots/`, made by `make plots`), notes on design failures |
-| `tests/` | Python tests, their cases, and the planted faults under `tests/faults/` |
+| `doc/` | datasheet, design notes on the CSA, the model and the counter, design review table, layout picture, datasheet plots (`doc/plots/`, made by `make plots`), notes on design failures |
+| `tests/` | Python tests, their cases, the counter's testbenches under `tests/logic/`, and the planted faults under `tests/faults/` |
