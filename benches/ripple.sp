@@ -19,7 +19,6 @@ tran 10n 14u
 meas tran base find v(xdut.sh) at=7.9u
 meas tran low min v(xdut.sh) from=8u to=14u
 let volts_per_e = (base - low)/1640
-set base_set = $&base
 echo "volts_per_e = $&volts_per_e"
 set volts_per_e_set = $&volts_per_e
 meas tran vdd_quiet find v(vdd) at=7.9u
@@ -42,10 +41,9 @@ foreach code 0 16 31
   alterparam t_pulse = 8u
   alterparam t_clr2 = 100u
   reset
-  * a discriminator that never fires has no trip point: then VTH goes 600 e below the rest
-  * level of sh, trip_found is 0, and the figure counts the code as failed
+  * a discriminator that never fires has no trip point: trip_found is 0, and the figure
+  * counts the code as failed
   set trip_found = 0
-  set trip_set = $base_set
   dc vvth $sweep_lo_set $sweep_hi_set 2m
   let coarse = -1
   meas dc coarse when v(xdut.dout)=$half_set rise=1
@@ -62,26 +60,29 @@ foreach code 0 16 31
       set trip_set = $&trip
     end
   end
-  let vth_600 = $trip_set - 600*$volts_per_e_set
   echo "trip_found_c$code = $trip_found"
-  echo "trip_v_c$code = $trip_set"
-  set vth_set = $&vth_600
 
-  * ripple from power-up, window from 5 to 25 us, clear at 26 us, control pulse at 28 us
-  alterparam ripple_pp = 20m
-  alterparam q_e = 800
-  alterparam t_pulse = 28u
-  alterparam t_clr2 = 26u
-  reset
-  alter vvth dc = $vth_set
-  tran 10n 33u
-  meas tran vdd_avg avg v(vdd) from=5u to=25u
-  meas tran control_before_v find v(hit) at=27.9u
-  meas tran control_after_v find v(hit) at=33u
-  echo "vdd_v_c$code = $&vdd_avg"
-  echo "control_before_v_c$code = $&control_before_v"
-  echo "control_after_v_c$code = $&control_after_v"
-  wrdata ripple_dout_c$code v(xdut.dout)
+  * ripple from power-up, window from 5 to 25 us, clear at 26 us, control pulse at 28 us;
+  * a code without a trip point has failed already, so its transient is not run
+  if $trip_found
+    echo "trip_v_c$code = $trip_set"
+    let vth_600 = $trip_set - 600*$volts_per_e_set
+    set vth_set = $&vth_600
+    alterparam ripple_pp = 20m
+    alterparam q_e = 800
+    alterparam t_pulse = 28u
+    alterparam t_clr2 = 26u
+    reset
+    alter vvth dc = $vth_set
+    tran 10n 33u
+    meas tran vdd_avg avg v(vdd) from=5u to=25u
+    meas tran control_before_v find v(hit) at=27.9u
+    meas tran control_after_v find v(hit) at=33u
+    echo "vdd_v_c$code = $&vdd_avg"
+    echo "control_before_v_c$code = $&control_before_v"
+    echo "control_after_v_c$code = $&control_after_v"
+    wrdata ripple_dout_c$code v(xdut.dout)
+  end
 end
 .endc
 .end

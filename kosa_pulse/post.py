@@ -118,15 +118,18 @@ def ripple(text, folder=None):
 
     A code's quiet window is credited only when its trip point was found and the control pulse
     that follows the window sets HIT. Each code that is not credited adds one to false_hits, so
-    a discriminator that never fires fails the row instead of reading zero.
+    a discriminator that never fires fails the row instead of reading zero. The deck runs no
+    transient for a code without a trip point.
     """
-    per_code = ("trip_found", "vdd_v", "control_before_v", "control_after_v")
-    names = ["window_start_s", "window_stop_s"] + [f"{name}_c{code}" for code in CODES for name in per_code]
+    found = read_values(text, [f"trip_found_c{code}" for code in CODES])
+    ran = [code for code in CODES if found[f"trip_found_c{code}"] == 1]
+    per_code = ("vdd_v", "control_before_v", "control_after_v")
+    names = ["window_start_s", "window_stop_s"] + [f"{name}_c{code}" for code in ran for name in per_code]
     values = read_values(text, names)
     figures = {}
     edges = 0
-    uncredited = 0
-    for code in CODES:
+    uncredited = len(CODES) - len(ran)
+    for code in ran:
         waveform = Path(folder) / f"ripple_dout_c{code}"
         if not waveform.is_file():
             raise FigureError(f"no waveform at {waveform}")
@@ -140,10 +143,13 @@ def ripple(text, folder=None):
             values[f"control_before_v_c{code}"], values[f"control_after_v_c{code}"], vdd
         )
         edges += count
-        if not (values[f"trip_found_c{code}"] == 1 and figures[f"control_hit_c{code}"]):
+        if not figures[f"control_hit_c{code}"]:
             uncredited += 1
+    for code in CODES:
+        if code not in ran or not figures[f"control_hit_c{code}"]:
             print(f"code {code}: no trip point or no control hit, counted as one false hit", file=sys.stderr)
-    figures["control_hit"] = worst((figures[f"control_hit_c{code}"] for code in CODES), lowest=True)
+    if ran:
+        figures["control_hit"] = worst((figures[f"control_hit_c{code}"] for code in ran), lowest=True)
     figures["uncredited_codes"] = uncredited
     figures["false_hits"] = edges + uncredited
     return figures

@@ -93,12 +93,18 @@ def write_dout(folder, code, edges_in_window):
 
 
 def ripple_log(control_after_v, trip_found=(1, 1, 1)):
-    return code_log(
+    text = code_log(
         ["window_start_s = 5e-06", "window_stop_s = 25e-06"],
         trip_found=trip_found,
         vdd_v=[1.2] * 3,
         control_before_v=[1e-7] * 3,
         control_after_v=control_after_v,
+    )
+    # drop the transient's lines of a code without a trip point, as the deck never runs it
+    skipped = [f"_c{code} =" for code, found in zip(post.CODES, trip_found) if not found]
+    return "".join(
+        line for line in text.splitlines(keepends=True)
+        if line.startswith("trip_found") or not any(tag in line for tag in skipped)
     )
 
 
@@ -123,6 +129,7 @@ def test_ripple_dead_discriminator_fails_every_code(tmp_path):
         write_dout(tmp_path, code, 0)
     figures = post.ripple(ripple_log([0.0, 0.0, 0.0], trip_found=(0, 0, 0)), tmp_path)
     assert figures["false_hits"] == 3
+    assert "control_hit" not in figures
 
 
 def test_ripple_counts_a_code_without_trip_point(tmp_path):

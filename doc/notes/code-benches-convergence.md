@@ -13,4 +13,6 @@ With the drawn core in the channel (extracted netlist), two more failures came u
 
 ## A dead discriminator voided the ripple run instead of failing it
 
-The planted fault `core_tail_on_vdd` turns the discriminator's tail off. In the first channel run with it, `ripple` gave no value at any corner: the trip sweep found no crossing, the measures that rest on it failed, and signoff counts a run without a value as an error, not as a caught fault. The bench's figure also refused to print `false_hits` when a control pulse was missed, which left the row without a value as well. Now, when a sweep finds no crossing, the bench says so (`trip_found_cN = 0`) and sets VTH 600 e below the rest level of `sh`, and the figure counts each code whose trip point was not found or whose control pulse did not set HIT as one false hit. With the fault, every code reads `trip_found = 0` and no control hit, so `no_false_hit` fails at every corner; without it, the trip points at tt are 0.4038, 0.4285 and 0.4519 V and the row is met (`signoff run signoff/channel.toml --only faults`).
+The planted fault `core_tail_on_vdd` turns the discriminator's tail off. In the first channel run with it, `ripple` gave no value at any corner: the trip sweep found no crossing, the measures that rest on it failed, and signoff counts a run without a value as an error, not as a caught fault. The bench's figure also refused to print `false_hits` when a control pulse was missed, which left the row without a value as well. Now, when a sweep finds no crossing, the bench says so (`trip_found_cN = 0`), and the figure counts each code whose trip point was not found or whose control pulse did not set HIT as one false hit. A code without a trip point has failed already, so the bench runs no ripple transient for it; this keeps the fault's rerun of `ripple` near 2 minutes a corner instead of 7. With the fault, every code reads `trip_found = 0` and no control hit, so `no_false_hit` fails at every corner; without it, the trip points at tt are 0.4038, 0.4285 and 0.4519 V and the row is met (`signoff run signoff/channel.toml --only faults`).
+
+The change to skip the transient was checked with `signoff sim signoff/channel.toml ripple --corner tt`, once on the project (false_hits 0, trip points unchanged) and once on a copy with the fault's patch applied (false_hits 3, every code without a trip point).
