@@ -128,7 +128,6 @@ def ripple(text, folder=None):
     values = read_values(text, names)
     figures = {}
     edges = 0
-    uncredited = len(CODES) - len(ran)
     for code in ran:
         waveform = Path(folder) / f"ripple_dout_c{code}"
         if not waveform.is_file():
@@ -143,15 +142,13 @@ def ripple(text, folder=None):
             values[f"control_before_v_c{code}"], values[f"control_after_v_c{code}"], vdd
         )
         edges += count
-        if not figures[f"control_hit_c{code}"]:
-            uncredited += 1
-    for code in CODES:
-        if code not in ran or not figures[f"control_hit_c{code}"]:
-            print(f"code {code}: no trip point or no control hit, counted as one false hit", file=sys.stderr)
+    uncredited = [code for code in CODES if code not in ran or not figures[f"control_hit_c{code}"]]
+    for code in uncredited:
+        print(f"code {code}: no trip point or no control hit, counted as one false hit", file=sys.stderr)
     if ran:
         figures["control_hit"] = worst((figures[f"control_hit_c{code}"] for code in ran), lowest=True)
-    figures["uncredited_codes"] = uncredited
-    figures["false_hits"] = edges + uncredited
+    figures["uncredited_codes"] = len(uncredited)
+    figures["false_hits"] = edges + len(uncredited)
     return figures
 
 
