@@ -13,6 +13,9 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+DRAWN := core
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+PICTURES := $(DRAWN:%=doc/%.png)
 COSIM := build/cosim/kosa_count_cosim.vvp
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
@@ -23,8 +26,8 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists venv layout layout-png test clean-netlists pytest trim-model signoff crossings logic logic-reset flow clean
 
-# build the netlists and run the main job at typical
-all: netlists venv
+# build the netlists and the drawn blocks, then run the main job at typical
+all: netlists venv layout
 	signoff sim $(CONFIG) fe55 --corner tt
 
 netlists: $(NETLISTS) build/netlist/kosa_channel_loops.spice $(COSIM)
@@ -47,16 +50,20 @@ build/netlist/%.spice: xschem/%.sch
 
 build/netlist/core.spice: xschem/disc.sch xschem/disc.sym xschem/tdac.sch xschem/tdac.sym
 
-# draw the core (discriminator and trim DAC) from its Magic script, every time
-layout:
-	@mkdir -p build/gds
-	rm -f build/gds/core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	@test -s build/gds/core.gds || { echo "layout of core was not written"; exit 1; }
+# draw every drawn block from its Magic script
+layout: $(LAYOUTS)
 
-# picture of the drawn core for the documents
-layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core.png
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
+
+# pictures of the drawn blocks for the documents
+layout-png: $(PICTURES)
+
+doc/%.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 .PHONY: area
 

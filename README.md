@@ -92,7 +92,7 @@ The core (discriminator and trim DAC) is drawn by `layout/core.tcl`, a Magic scr
 You need ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are two configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist) and `signoff/channel.toml` (the whole channel).
 
 ```
-make        # netlist the leaves from xschem, then run fe55 at tt through signoff sim
+make        # netlist the leaves from xschem, draw the drawn blocks, then run fe55 at tt through signoff sim
 make test   # rebuild the netlists, draw the core, run the Python tests, then signoff run on each configuration in signoff/
 make layout      # draw the core in Magic: build/gds/core.gds
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
