@@ -13,7 +13,7 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-DRAWN := core
+DRAWN := core shaper
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%.png)
 COSIM := build/cosim/kosa_count_cosim.vvp
@@ -58,6 +58,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
+
+# The shaper's rppd unit comes from the kit's KLayout PCell.
+build/gds/shaper.gds: build/gds/shaper_rppd.gds
+
+build/gds/shaper_rppd.gds: layout/shaper_rppd.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 # pictures of the drawn blocks for the documents
 layout-png: $(PICTURES)

@@ -157,3 +157,40 @@ proc write_layout {output} {
   puts "$::top: wrote $output"
   quit -noprompt
 }
+
+# find a placed cell's outline
+proc bbox_of {instance} {
+  lassign $::instance($instance) cell x y
+  lassign $::bbox($cell) x1 y1 x2 y2
+  list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+# draw a vertical substrate or well tap
+proc column_tap {kind x y1 y2} {
+  set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+  set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+  rect $diffusion [expr {$x - 0.15}] [expr {$y1 - 0.07}] [expr {$x + 0.15}] [expr {$y2 + 0.07}]
+  rect $contact [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+  rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.07}] [expr {$x + 0.15}] [expr {$y2 + 0.07}]
+}
+
+# A square cap_cmim from the kit's generator, as a cell centred on its origin. The top
+# plate is TopMetal1 (m6) and the bottom plate Metal5, which extends 0.6 um beyond the
+# MIM. The guard ring stays off, since it would make the device a cap_rfcmim.
+proc capacitor {cell side} {
+  load $cell -silent
+  box values 0 0 0 0
+  set params [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side guard 0 doports 0]]
+  sg13g2::cap_cmim_draw $params
+  select top cell
+  set ::bbox($cell) [box values]
+}
+
+# Vias from metal4 up to TopMetal1, for a wire to a top plate. The TopMetal1 pad is
+# 1.64 um square, the layer's minimum width.
+proc top_via {x y} {
+  via 4 $x $y sq sq
+  rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+  rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+  rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}

@@ -1,6 +1,6 @@
-# Core layout picture
+# Layout picture
 # Made by `make layout-png`, which runs this with $PYTHON_EXE (Python with the klayout
-# module) on build/gds/core.gds and writes doc/core.png.
+# module) on each drawn block's GDS and writes doc/BLOCK.png.
 import os
 import sys
 

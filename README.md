@@ -72,6 +72,8 @@ The core (discriminator and trim DAC) is drawn by `layout/core.tcl`, a Magic scr
 
 ![Layout of the core](doc/core.png)
 
+The shaper is drawn the same way by `layout/shaper.tcl` (`build/gds/shaper.gds`), with its three cap_cmim capacitors from Magic's generator and its rppd units from the kit's KLayout PCell. Rs, Rf and Rz are made of one resistor unit, side by side in one bank. Its configuration `signoff/shaper.toml` ends SIGNOFF PASS, with the peaking time of the extracted shaper at 764 to 1075 ns against 700 to 1300 ns (`shaper_peaking`). The channel still simulates the shaper's schematic. The design note *Drawn shaper* describes the network, the floorplan and the ports.
+
 ## Pins
 
 | Pin | Direction | Level or range | Notes |
@@ -89,12 +91,12 @@ The core (discriminator and trim DAC) is drawn by `layout/core.tcl`, a Magic scr
 
 ## Building and testing
 
-You need ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are two configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist) and `signoff/channel.toml` (the whole channel).
+You need ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are three configurations: `signoff/core.toml` (the drawn core: DRC, LVS, extraction and the DAC step on the extracted netlist), `signoff/shaper.toml` (the drawn shaper: DRC, LVS, extraction and the peaking time on the extracted netlist) and `signoff/channel.toml` (the whole channel).
 
 ```
 make        # netlist the leaves from xschem, draw the drawn blocks, then run fe55 at tt through signoff sim
-make test   # rebuild the netlists, draw the core, run the Python tests, then signoff run on each configuration in signoff/
-make layout      # draw the core in Magic: build/gds/core.gds
+make test   # rebuild the netlists, draw the drawn blocks, run the Python tests, then signoff run on each configuration in signoff/
+make layout      # draw the core and the shaper in Magic: build/gds/core.gds, build/gds/shaper.gds
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
 make plots       # datasheet plots in doc/plots from bench runs at tt, slow_cold and fast_hot, outside CI
 make trim-model  # the trim procedure on the model, 1000 channels (part of make test)
@@ -119,8 +121,8 @@ The block benches (`shaper_step`, `core_dc`, `latch_edge` and the others in `ben
 | `rtl/` | counter logic `kosa_count` |
 | `flow/` | stock OpenROAD flow of the counter, its constraints and the layer fill |
 | `benches/` | ngspice decks, the shared testbench harness, the trim search and the crossings configuration `crossings.toml` |
-| `layout/` | Magic script that draws the core, and the script that draws its picture |
+| `layout/` | Magic scripts that draw the core and the shaper, the script that makes the shaper's rppd unit, and the script that draws the pictures |
 | `kosa_pulse/` | Python package: the channel model and its fits, the trim procedure, bench figures, loop-gain margins, the trim code picker, the generator of the loop benches' top level, the area estimate and the datasheet plots |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | datasheet, design notes on the CSA, the model and the counter, design review table, layout picture, datasheet plots (`doc/plots/`, made by `make plots`), notes on design failures |
+| `doc/` | datasheet, design notes on the CSA, the model, the counter and the drawn shaper, design review table, layout pictures, datasheet plots (`doc/plots/`, made by `make plots`), notes on design failures |
 | `tests/` | Python tests, their cases, the counter's testbenches under `tests/logic/`, and the planted faults under `tests/faults/` |
