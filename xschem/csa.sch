@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=det}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {input, 25 uA in moderate inversion, 15 um2 gate near the noise optimum at 460 fF} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=1u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=2u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vpsrc}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=fold}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vdd}
-T {input source, small gate so its leakage drops only about 1 mV on the pseudo-resistor} 260 60 0 0 0.2 0.2 {}
+T {input source, 18 um2 of gate at W/L 4.5, a quarter of the flicker noise per gm of a 1 um long source at the same overdrive} 260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=fold}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vcasp}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 340 270 0 1 {name=l29 lab=sink3}
 C {lab_pin.sym} 300 300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 340 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 340 300 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mf l=10u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mf l=20u w=0.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} 620 300 0 0 {name=l34 lab=vfb}
 C {lab_pin.sym} 660 330 0 1 {name=l35 lab=det}
 C {lab_pin.sym} 660 300 0 1 {name=l36 lab=vss}
-T {reset, three fingers of the vfb replica unit, about 10 pA forward} 580 360 0 0 0.2 0.2 {}
+T {reset, three 0.3 um / 20 um fingers, the W/L of the 0.15 um / 10 um replica unit at four times the gate area, which halves the Vt mismatch} 580 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 300 0 0 {name=Cf model=cap_cmim w=1.77u l=1.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 270 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 960 330 0 0 {name=l38 lab=det}
@@ -94,11 +94,3 @@ C {lab_pin.sym} 340 570 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 300 600 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 340 630 0 1 {name=l51 lab=sfo}
 C {lab_pin.sym} 340 600 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 640 600 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 570 0 0 {name=l53 lab=det}
-C {lab_pin.sym} 640 630 0 0 {name=l54 lab=vss}
-T {det wire to M1, Mf, Cf} 580 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 600 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 570 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 960 630 0 0 {name=l56 lab=vss}
-T {out wire to follower and Cf} 900 660 0 0 0.2 0.2 {}
