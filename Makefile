@@ -13,7 +13,7 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := csa shaper core latch tbuf bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-DRAWN := core
+DRAWN := core csa
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%.png)
 COSIM := build/cosim/kosa_count_cosim.vvp

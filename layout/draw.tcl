@@ -157,3 +157,17 @@ proc write_layout {output} {
   puts "$::top: wrote $output"
   quit -noprompt
 }
+
+# Draw a tap ring whose metal1 runs on the rectangle. The side contacts stop short of
+# the corners, so that the cuts of two sides never crowd each other.
+proc ring {kind x1 y1 x2 y2} {
+  set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+  set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+  tap $kind $x1 $x2 $y1
+  tap $kind $x1 $x2 $y2
+  foreach x [list $x1 $x2] {
+    rect $diffusion [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
+    rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+  }
+}
