@@ -6,7 +6,7 @@ set source_w 9;      set source_l 2;     set source_fingers 2
 set cascode_p_w 8;   set cascode_p_l 4;  set cascode_p_fingers 2
 set cascode_n_w 8;   set cascode_n_l 2;  set cascode_n_fingers 2
 set sink_w 2;        set sink_l 2;       set sink_units 4
-set reset_w 0.9;     set reset_l 20;     set reset_fingers 3
+set reset_w 0.45;    set reset_l 10;     set reset_fingers 3
 set follower_w 4;    set follower_l 0.5
 set follower_bias_w 2; set follower_bias_l 2; set follower_bias_units 2
 set cap_side 1.77
@@ -22,17 +22,9 @@ proc mos {cell type w l {fingers 1} {gate_side top} {joined 0}} {
   set ::strip_half($cell) [expr {$w / 2.0 - 0.07}]
 }
 
-# Each capacitor is its own cell, centred on its origin. The generator's top plate is
-# TopMetal1 at its minimum width.
+# The generator's top plate is TopMetal1 at its minimum width.
 set plate_half 0.82
 set plate_space 1.64
-proc capacitor {cell side} {
-  load $cell -silent
-  box values 0 0 0 0
-  sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
-  select top cell
-  set ::bbox($cell) [box values]
-}
 
 proc top_of {cell} { lindex $::bbox($cell) 3 }
 proc bottom_of {cell} { lindex $::bbox($cell) 1 }

@@ -63,12 +63,12 @@ C {lab_pin.sym} 340 270 0 1 {name=l29 lab=sink3}
 C {lab_pin.sym} 300 300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 340 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 340 300 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mf l=20u w=0.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mf l=10u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} 620 300 0 0 {name=l34 lab=vfb}
 C {lab_pin.sym} 660 330 0 1 {name=l35 lab=det}
 C {lab_pin.sym} 660 300 0 1 {name=l36 lab=vss}
-T {reset, three 0.3 um / 20 um fingers, the W/L of the 0.15 um / 10 um replica unit at four times the gate area, which halves the Vt mismatch} 580 360 0 0 0.2 0.2 {}
+T {reset, three 0.15 um / 10 um fingers of the vfb replica unit, about 10 pA forward; more gate area injects more channel charge at wake} 580 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 300 0 0 {name=Cf model=cap_cmim w=1.77u l=1.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 270 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 960 330 0 0 {name=l38 lab=det}
