@@ -1,4 +1,13 @@
-* csa operating point with its bias block
+* csa operating point and reset current from its ports
+
+* 4000 e lifts the output by about 125 mV. That keeps Mf's drop above 3.5 U_T through the return
+* window and the output below the top of its range at 70 C, where the CSA's loop gain falls and a
+* larger step reads I_F low.
+.param q_e=4000 t_step=1u t_early=3u t_late=11u
+.csparam q_e={q_e}
+.csparam t_step={t_step}
+.csparam t_early={t_early}
+.csparam t_late={t_late}
 
 * supply, reference and detector
 vvdd vdd 0 {vdd}
@@ -9,24 +18,24 @@ vinj inj 0 0
 cdet det 0 460f
 ileak det 0 1p
 
+* charge step out of DET, 10 ns of area at q_e electrons
+iq det 0 pulse(0 {q_e*1.602176634e-19/10n} {t_step} 1n 1n 9n 1)
+
+* run temperature as a node
+btemp temp_c 0 v=temper
+
 * blocks as in the channel, loop closed
 xbias ibias pd vbn vbp vunit vhys vbl vpsrc vcasp vcasn vfb vfbr vfbr vdd vss bias
 xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
-
-* copy of Mf with its drain high, so it carries the forward current alone
-edet det_copy 0 det 0 1
-xmf_copy vdd vfb det_copy vss sg13_lv_nmos w=0.45u l=10u ng=3
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
 
-* gate current, forward current and margin over leakage plus gate current
-let ig_pa = @n.xcsa.xm1.nsg13_lv_nmos[ige]*1e12
-let mf_forward_pa = @n.xmf_copy.nsg13_lv_nmos[ids]*1e12
-let mf_margin = mf_forward_pa/(1 + ig_pa)
-let input_ua = @n.xcsa.xm1.nsg13_lv_nmos[ids]*1e6
+* rest levels
+let rest_drop_mv = (v(out) - v(det))*1e3
+let temp_c = v(temp_c)
 let det_v = v(det)
 let out_v = v(out)
 let fold_v = v(xcsa.fold)
@@ -34,11 +43,8 @@ let vpsrc_v = v(vpsrc)
 let vfb_v = v(vfb)
 let replica_offset_mv = (v(xbias.detr) - v(det))*1e3
 let mfr_vds_mv = (v(xbias.dr) - v(xbias.detr))*1e3
-let mfr_pa = @n.xbias.xmfr.nsg13_lv_nmos[ids]*1e12
-echo "ig_pa = $&ig_pa"
-echo "mf_forward_pa = $&mf_forward_pa"
-echo "mf_margin = $&mf_margin"
-echo "input_ua = $&input_ua"
+echo "rest_drop_mv = $&rest_drop_mv"
+echo "temp_c = $&temp_c"
 echo "det_v = $&det_v"
 echo "out_v = $&out_v"
 echo "fold_v = $&fold_v"
@@ -46,6 +52,25 @@ echo "vpsrc_v = $&vpsrc_v"
 echo "vfb_v = $&vfb_v"
 echo "replica_offset_mv = $&replica_offset_mv"
 echo "mfr_vds_mv = $&mfr_vds_mv"
-echo "mfr_pa = $&mfr_pa"
+
+* step out of DET, then sample the return 2 to 10 us after it
+save v(out) v(det)
+let stop_s = t_late + 0.2u
+tran 20n $&stop_s
+let before_time_s = t_step - 0.1u
+meas tran out_before_v find v(out) at=$&before_time_s
+meas tran out_early_v find v(out) at=$&t_early
+meas tran out_late_v find v(out) at=$&t_late
+meas tran det_late_v find v(det) at=$&t_late
+let charge_c = q_e*1.602176634e-19
+let step_time_s = t_step
+let early_time_s = t_early
+let late_time_s = t_late
+let late_drop_mv = (out_late_v - det_late_v)*1e3
+echo "charge_c = $&charge_c"
+echo "step_time_s = $&step_time_s"
+echo "early_time_s = $&early_time_s"
+echo "late_time_s = $&late_time_s"
+echo "late_drop_mv = $&late_drop_mv"
 .endc
 .end

@@ -26,7 +26,11 @@ xwvbp vbp vss cparasitic C=10f
 rshaper sfo shaper_in 250k
 cshaper shaper_in vss 4p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gmin=1e-14
+* PD is high at t = 0, so the operating point is the power-down state. The off mirror chains in it
+* float near VDD on leakage alone, and the last step of gmin stepping from the default 1e-12 S fails
+* there; a smaller gmin ends the stepping near their real levels.
+.nodeset v(xbias.pdb)=0 v(xbias.tcap)=0 v(xbias.hold)={vdd} v(xbias.holdb)=0 v(xbias.dr)=0
 .control
 set num_threads=1
 save v(out) v(vfb) i(vvdd)

@@ -7,6 +7,12 @@ kosa-pulse two-pulse bench
 * more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold, and a tighter
 * truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot
 .option method=gear reltol=1e-4 itl2=400 trtol=2
+* start the power-down and hold logic at the level PD gives it, and the hit latch cleared, as CLR
+* is high from t = 0; without these the trip sweep's operating point at slow_cold falls back to a
+* transient operating point
+.nodeset v(xdut.xbias.pdb)={vdd*(1-pd_level)} v(xdut.xbias.tcap)={vdd*(1-pd_level)}
+.nodeset v(xdut.xbias.hold)={vdd*pd_level} v(xdut.xbias.holdb)={vdd*(1-pd_level)}
+.nodeset v(xdut.xlatch.rstn)=0 v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd} v(hit)=0
 .save v(xdut.sh) v(xdut.vfb) v(xdut.vunit) v(xdut.dout) v(hit) v(vdd)
 
 vvdd vdd 0 {vdd}

@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 ELECTRON_C = 1.602176634e-19
+BOLTZMANN_J_K = 1.380649e-23
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -174,3 +175,45 @@ def baseline_shift_e(rest_before_v, rest_after_v, volts_per_e):
     if volts_per_e <= 0:
         raise FigureError(f"sensitivity must be positive, got {volts_per_e}")
     return abs(rest_after_v - rest_before_v) / volts_per_e
+
+
+def thermal_voltage(temp_c):
+    """kT/q at a temperature in degrees Celsius."""
+    kelvin = temp_c + 273.15
+    if kelvin <= 0:
+        raise FigureError(f"temperature below absolute zero: {temp_c} C")
+    return BOLTZMANN_J_K * kelvin / ELECTRON_C
+
+
+def reset_margin(rest_drop_v, temp_c):
+    """Mf's forward current over the current it carries at rest, 1 / (1 - exp(-V/U_T)) in subthreshold."""
+    if rest_drop_v <= 0:
+        raise FigureError(f"Mf must carry the input current from out to det, but its drop is {rest_drop_v} V")
+    return -1 / math.expm1(-rest_drop_v / thermal_voltage(temp_c))
+
+
+def return_line(step_time_s, rest_v, early_time_s, early_v, late_time_s, late_v):
+    """Falling slope of the output after a step, and the step height on that line at the step."""
+    if not step_time_s < early_time_s < late_time_s:
+        raise FigureError("the return must be sampled after the step, early point first")
+    slope = (early_v - late_v) / (late_time_s - early_time_s)
+    if slope <= 0:
+        raise FigureError(f"the output does not fall back after the step (slope {slope} V/s)")
+    height = early_v + slope * (early_time_s - step_time_s) - rest_v
+    if height <= 0:
+        raise FigureError(f"the output did not step up (height {height} V)")
+    return slope, height
+
+
+def forward_current(charge_c, height_v, slope_v_s, margin):
+    """Mf's forward current from the return after a step: Cf slope = I_F - I_in, with Cf = charge / height."""
+    if charge_c <= 0 or height_v <= 0 or slope_v_s <= 0:
+        raise FigureError("charge, step height and return slope must be positive")
+    if margin <= 1:
+        raise FigureError(f"a margin of {margin} leaves Mf no net current to return the output")
+    return charge_c / height_v * slope_v_s / (1 - 1 / margin)
+
+
+def thermal_voltages(drop_v, temp_c):
+    """A drain-source drop counted in U_T."""
+    return drop_v / thermal_voltage(temp_c)

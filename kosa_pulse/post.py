@@ -10,20 +10,27 @@ from kosa_pulse.figures import (
     FigureError,
     baseline_shift_e,
     enc_e,
+    forward_current,
     hit,
     inl_pct,
     noise_summary,
     noise_terms,
     power_uw,
     read_values,
+    reset_margin,
+    return_line,
     rising_edges,
     sensitivity_mv_fc,
+    thermal_voltages,
     walk_ns,
     worst,
 )
 
 LINEARITY_CHARGES_E = (330, 660, 1000, 1640, 2000, 2640, 3300)
 CODES = (0, 16, 31)
+
+# Mf counts as saturated in the return window from this drop on; 1 - 1/margin is then within 5%
+LEAST_RETURN_DROP_UT = 3
 
 
 def fe55(text, folder=None):
@@ -181,6 +188,44 @@ def twopulse(text, folder=None):
     return figures
 
 
+def csa_op(text, folder=None):
+    names = [
+        "rest_drop_mv",
+        "temp_c",
+        "charge_c",
+        "step_time_s",
+        "out_before_v",
+        "early_time_s",
+        "out_early_v",
+        "late_time_s",
+        "out_late_v",
+        "late_drop_mv",
+    ]
+    values = read_values(text, names)
+    drop_ut = thermal_voltages(values["late_drop_mv"] * 1e-3, values["temp_c"])
+    if drop_ut < LEAST_RETURN_DROP_UT:
+        raise FigureError(f"Mf's drop falls to {drop_ut:.2f} U_T in the return window, too near rest to count as saturated")
+    margin = reset_margin(values["rest_drop_mv"] * 1e-3, values["temp_c"])
+    slope, height = return_line(
+        values["step_time_s"],
+        values["out_before_v"],
+        values["early_time_s"],
+        values["out_early_v"],
+        values["late_time_s"],
+        values["out_late_v"],
+    )
+    forward = forward_current(values["charge_c"], height, slope, margin)
+    return {
+        "mf_margin": margin,
+        "mf_forward_pa": forward * 1e12,
+        "input_pa": forward / margin * 1e12,
+        "cf_ff": values["charge_c"] / height * 1e15,
+        "step_mv": height * 1e3,
+        "return_mv_us": slope * 1e-3,
+        "late_drop_ut": drop_ut,
+    }
+
+
 BENCHES = {
     "fe55": fe55,
     "wake": wake,
@@ -191,6 +236,7 @@ BENCHES = {
     "power": power,
     "ripple": ripple,
     "twopulse": twopulse,
+    "csa_op": csa_op,
 }
 
 
