@@ -24,7 +24,7 @@ CROSSING_BENCHES := csa_op csa_wake shaper_step shaper_offset tbuf_step tbuf_dc 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists venv layout layout-png test clean-netlists pytest trim-model signoff crossings logic logic-reset flow clean
+.PHONY: all netlists venv layout layout-png test clean-netlists pytest trim-model signoff crossings noise-terms logic logic-reset flow clean
 
 # build the netlists and the drawn blocks, then run the main job at typical
 all: netlists venv layout
@@ -114,6 +114,11 @@ signoff: netlists venv layout
 # run each block's shortest bench at the crossings of its ranges, outside CI
 crossings: netlists venv
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
+
+# the channel's noise on the schematics of every leaf, where the noise post can still name M1, M2 and
+# Mf apart, for the ENC term table of the CSA's datasheet; outside CI
+noise-terms: netlists venv layout
+	signoff sim $(CONFIG) noise --schematic --corner tt,slow_cold,fast_hot -j 3 --out build/noise_terms
 
 # run the counter's testbench, reset test and flow by hand
 logic:

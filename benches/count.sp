@@ -17,6 +17,9 @@ cdet det 0 460f
 ileak det 0 1p
 iq det 0 pulse(0 {q_e*1.602176634e-19/10n} {t_pulse} 1n 1n 9n 1)
 iibias vdd ibias 2u
+* the reference's compliance ends one diode above VDD, as at the pin's ESD diode; without it gmin
+* stepping can drive IBIAS to hundreds of volts and stop short of the operating point
+xdibias ibias vdd dpantenna l=10u w=10u
 vvth vth_source 0 {vth_dc}
 rvth vth_source vth 10k
 vinj inj_source 0 {inj_dc}

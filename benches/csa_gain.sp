@@ -7,6 +7,9 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 iibias vdd ibias 2u
+* the reference's compliance ends one diode above VDD, as at the pin's ESD diode; without it gmin
+* stepping can drive IBIAS to hundreds of volts and stop short of the operating point
+xdibias ibias vdd dpantenna l=10u w=10u
 vpd pd 0 0
 vinj inj 0 0
 

@@ -4,6 +4,9 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 iibias vdd ibias 2u
+* the reference's compliance ends one diode above VDD, as at the pin's ESD diode; without it gmin
+* stepping can drive IBIAS to hundreds of volts and stop short of the operating point
+xdibias ibias vdd dpantenna l=10u w=10u
 vpd pd_source 0 pwl(0 {vdd} 10u {vdd} {10u+1n} 0)
 rpd pd_source pd 1k
 
@@ -31,6 +34,7 @@ cshaper shaper_in vss 4p
 * float near VDD on leakage alone, and the last step of gmin stepping from the default 1e-12 S fails
 * there; a smaller gmin ends the stepping near their real levels.
 .nodeset v(xbias.pdb)=0 v(xbias.tcap)=0 v(xbias.hold)={vdd} v(xbias.holdb)=0 v(xbias.dr)=0
+.nodeset v(xbias.conb)={vdd} v(xbias.con)=0 v(xbias.bste)={vdd} v(xbias.bstb)=0 v(xbias.bs)={vdd}
 .control
 set num_threads=1
 save v(out) v(vfb) i(vvdd)

@@ -21,6 +21,9 @@ ileak det 0 1p
 
 * reference current, drawn from the supply rail
 iibias vdd ibias 2u
+* the reference's compliance ends one diode above VDD, as at the pin's ESD diode; without it gmin
+* stepping can drive IBIAS to hundreds of volts and stop short of the operating point
+xdibias ibias vdd dpantenna l=10u w=10u
 
 * threshold through 10 kohm
 vvth vth_source 0 {vth_dc}

@@ -12,6 +12,8 @@ kosa-pulse two-pulse bench
 * transient operating point
 .nodeset v(xdut.xbias.pdb)={vdd*(1-pd_level)} v(xdut.xbias.tcap)={vdd*(1-pd_level)}
 .nodeset v(xdut.xbias.hold)={vdd*pd_level} v(xdut.xbias.holdb)={vdd*(1-pd_level)}
+.nodeset v(xdut.xbias.conb)={vdd*pd_level} v(xdut.xbias.con)={vdd*(1-pd_level)}
+.nodeset v(xdut.xbias.bste)={vdd*pd_level} v(xdut.xbias.bstb)={vdd*(1-pd_level)} v(xdut.xbias.bs)={vdd*pd_level}
 .nodeset v(xdut.xlatch.rstn)=0 v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd} v(hit)=0
 .save v(xdut.sh) v(xdut.vfb) v(xdut.vunit) v(xdut.dout) v(hit) v(vdd)
 
