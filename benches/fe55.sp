@@ -3,7 +3,9 @@ kosa-pulse fe55 bench
 .include $ROOT/benches/channel_bench.spice
 
 .param q_e=1640 t_clr=4u t_clr2=100u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
-.option method=gear reltol=1e-4
+* a tighter truncation tolerance keeps the hit latch from flipping back in one step when dout
+* falls at tt
+.option method=gear reltol=1e-4 trtol=2
 .save v(xdut.sh) v(hit) v(vdd)
 
 vvdd vdd 0 {vdd}

@@ -302,6 +302,123 @@ wire loads moved to the top level before the core was drawn, and the
 ``vbl`` diode and the ``vbn`` reference were enlarged (note on the baseline
 spread).
 
+Review of the second landing
+----------------------------
+
+The second landing was read against the plan, with review runs of its own
+(a fresh clone's ``make``, ``csa_op`` with 16 mismatch samples, and trains
+of 1640 e photons at several rates). Five cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``make``, the README's first command, failed on a fresh clone,
+       because the channel simulates the drawn core and only ``make
+       layout`` wrote it.
+     - the main job fails for a new user
+     - ``make`` builds every layout that the channel simulates (core, CSA
+       and shaper)
+     - ``.ci/run`` runs ``make`` on its clean clone before ``make test``
+   * - F2
+     - At ff, 70 C and 1.08 V with bcs passives the CSA settled 50.6 us
+       after PD, against 50 us.
+     - mode change (wake)
+     - the boost of the replica drain ends before hold, the source filter's
+       bypass and the tie of ``vfb`` follow it (CSA document, Power-down
+       and wake-up)
+     - ``make crossings``: @F2@
+   * - F3
+     - ``twopulse`` and ``csa_wake`` reached their operating point only
+       through ngspice's transient fallback.
+     - bench validity
+     - Nodesets start the wake logic and the hit latch in the state that PD
+       and CLR give them, and every bench's ideal reference now has a
+       diode to VDD as its compliance, since without it gmin stepping drove
+       IBIAS to hundreds of volts (note on the reference's compliance).
+     - channel sign-off run: @F3@
+   * - F4
+     - With 16 mismatch samples I_F spread from 4.7 to 15.9 pA (sigma 25%
+       of the mean at slow_cold and 0 C), over the 14 pA row, and
+       ``csa_op`` measured a copy of Mf with its own mismatch draw.
+     - mismatch
+     - ``csa_op`` reads the real Mf at the CSA's ports; ``vfb`` is tied to
+       the replica gate once settled, the reference mirrors have four times
+       their area and the replica input three M1 fingers; Mfr centres I_F
+       at 11.2 pA at fast_hot and 70 C
+     - rows ``mf_forward_mismatch`` (met: 4.46 to 13.23 pA) and
+       ``mf_margin_mismatch`` (missed: 2.39 at fast_hot and 70 C, pending
+       with its three attempts); sigma of I_F 7.5 to 11.5% of the mean
+   * - F5
+     - Above about 37 kcps of 1640 e the CSA output climbs to the top of its
+       range, and the counter's 8 us clear is a dead time of its own.
+     - rate, the product's use
+     - the reset-current mode and the programmable clear
+     - a later step, on ``signoff/pending`` (row ``rate_mode``)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reading of the plan's next steps against this record and the locked
+limits found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At eight times I_F, Mf's return time constant comes close to the
+       shaper's, which would take the sensitivity at slow_cold to its limit
+       and the ENC at fast_hot over 60 e.
+     - mode breaks the sensitivity row
+     - I_F at most four times its base, each setting its own operating
+       point, predicted on the model first
+     - a later step, on ``signoff/pending`` (row ``rate_mode``)
+   * - G2
+     - At fast_hot and 70 C a sigma near 10% around 13.3 pA leaves the top
+       sample near 15.6 pA, and the bias block's locked row first put its
+       copy of Mf at a drain-source voltage of a few millivolts.
+     - rows fail on a good circuit
+     - I_F centred at 11.2 pA at fast_hot and 70 C (top sample 13.2 pA);
+       the bias block's row holds its copy's drain 100 mV up
+     - ``mf_forward_mismatch``; ``bias_forward`` comes with the drawn bias
+       block, on ``signoff/pending`` (row ``bias``)
+   * - G3
+     - A model without the CSA's output range keeps counting where the
+       transistors go blind, and a noiseless transient cannot show one
+       edge per pulse at a short clear.
+     - rate figures wrong or untested
+     - the model gets the output range and the dead time; pairs of photons
+       join the trains; the shortest clear stays above the longest time
+       over threshold
+     - a later step, on ``signoff/pending`` (row ``rate_mode``)
+   * - G4
+     - Once the CSA is extracted, ``csa_op``'s device probes void the run,
+       and the noise post lumps M1, M2 and Mf together.
+     - rows fail on a good circuit
+     - I_F and the margin from the CSA's ports (rest drop and return after
+       a 4000 e step); the device terms from ``make noise-terms`` on the
+       schematic
+     - ``csa_op`` on the extracted CSA in the channel run; the ENC term
+       table of the CSA document
+   * - G5
+     - The channel run already took about 21 minutes, and long photon
+       trains would add about 25 minutes a corner.
+     - CI time
+     - short cases in CI, long trains as a make target
+     - CI time of this landing: @CI@
+
 Departures from the plan
 ------------------------
 
@@ -322,19 +439,19 @@ Three departures were read with the first landing (D6) and are accepted:
 Three more came with the repairs above and are open to the next review:
 
 - The pseudo-resistor on the gate of the CSA's current source is a
-  0.15 um / 3 um NMOS of about 18 Mohm at tt (6 Mohm at fast_hot, 56 Mohm
-  at slow_cold) with 2.4 pF, not a PMOS of at least 100 Mohm: the PMOS ran
-  out of gate headroom at slow_cold (note on the source filter at
-  slow_cold). The noise bench counts its share.
-- One switch of the bias block, MPbs, which connects three boost units to
-  the replica drain during the wake hold, is a thick-oxide
-  ``sg13_hv_pmos``. When it is off it must leak only a few picoamperes
-  into a node fed 68 to 100 pA, and a thin-oxide PMOS of 0.3 um / 0.13 um
-  leaked about 1 nA into the same node at fast_hot and 70 C (note on the
-  replica's forward current). Every other device of the channel is
+  2.7 um / 1 um NMOS of about 1.9 Mohm at tt with 2.4 pF of cap_cmim and
+  about 5.7 pF of thick-oxide gate, not a PMOS of at least 100 Mohm: the
+  PMOS ran out of gate headroom at slow_cold (note on the source filter at
+  slow_cold), and the 18 Mohm NMOS that replaced it gave 16 e of the ENC
+  (note on the quieter source filter). The noise bench counts its share.
+- Two devices of the bias block are thick-oxide ``sg13_hv_pmos``: MPbs,
+  which connects three boost units to the replica drain early in the wake
+  and must leak only a few picoamperes when off (a thin-oxide PMOS leaked
+  about 1 nA at fast_hot and 70 C, note on the replica's forward current),
+  and MPcps, the gate capacitor of the source filter, which must not leak
+  into the pseudo-resistor. Every other transistor of the channel is
   ``sg13_lv``.
-- The two followers that shift the replica drain to ``vfbr`` and ``vfb``
-  are 0.15 um / 4 um. Their mismatch, about 7 mV, moves I_F by about 20%
-  per sigma; larger followers drew enough gate current to upset the
-  replica (note on the replica's forward current), so the mismatch stays
-  and is a known limitation.
+- The two 0.15 um / 4 um followers that shift the replica drain to
+  ``vfbr`` and ``vfb`` are tied together once the wake is over, so their
+  mismatch, about 7 mV, no longer reaches I_F; larger followers slowed the
+  wake to 843 us at tt (note on the reset current under mismatch).

@@ -17,8 +17,8 @@ source layout/draw.tcl
 
 # Each device is drawn by the kit's generator with w per finger. The metal1 strip of a
 # contact runs 0.07 um short of each end of the diffusion.
-proc mos {cell type w l {fingers 1} {gate_side top} {joined 0}} {
-  device $cell $type $w $l $fingers $gate_side $joined
+proc mos {cell type w l {fingers 1} {gate_side top} {joined 0} {extra {}}} {
+  device $cell $type $w $l $fingers $gate_side $joined $extra
   set ::strip_half($cell) [expr {$w / 2.0 - 0.07}]
 }
 
@@ -55,7 +55,9 @@ mos source sg13_lv_pmos [expr {$source_w / double($source_fingers)}] $source_l $
 mos cascode_p sg13_lv_pmos [expr {$cascode_p_w / double($cascode_p_fingers)}] $cascode_p_l $cascode_p_fingers bottom 1
 mos cascode_n sg13_lv_nmos [expr {$cascode_n_w / double($cascode_n_fingers)}] $cascode_n_l $cascode_n_fingers top 1
 mos sink sg13_lv_nmos $sink_w $sink_l $sink_units top 1
-mos reset sg13_lv_nmos [expr {$reset_w / double($reset_fingers)}] $reset_l 1 top
+# Mf's gate contact covers only the middle of its 10 um, away from the DET and fb ends, since
+# every fF from vfb to DET injects charge as vfb ramps down after the wake hold
+mos reset sg13_lv_nmos [expr {$reset_w / double($reset_fingers)}] $reset_l 1 top 0 {polycov 20}
 mos follower sg13_lv_pmos $follower_w $follower_l 1 bottom
 mos follower_bias sg13_lv_pmos $follower_bias_w $follower_bias_l $follower_bias_units bottom 1
 capacitor feedback $cap_side
@@ -67,12 +69,15 @@ load $top -silent
 # source and drain straps stand clear of the gate contacts, which run the whole finger.
 set reset_y 1.2
 set reset_pitch 1.3
+set reset_cap_gap 1.2
+# the DET strap stands clear of Mf's gate heads, whose coupling to DET injects charge as vfb ramps down
+set det_strap_offset 1.2
 lassign $shape(reset) reset_first reset_pitch_x reset_contact_y - reset_gate_y
 set source_x 1.41
 set reset_x [expr {$source_x - $reset_first}]
 set drain_x [expr {$source_x + $reset_pitch_x}]
 set fb_x [expr {$drain_x + 0.26}]
-set vfb_x [expr {$drain_x - 1.0}]
+set vfb_x [expr {$reset_x + [lindex $shape(reset) 3]}]
 for {set k 0} {$k < $reset_fingers} {incr k} {
   set y [expr {$reset_y + $k * $reset_pitch}]
   place reset$k reset $reset_x $y
@@ -85,7 +90,7 @@ wire m1 $vfb_x [expr {[lindex $reset_rows 0] + $reset_gate_y}] $vfb_x $vfb_top 0
 
 # place Cinj and Cf on one bottom plate, their top plates a TopMetal1 space apart
 set cap_half [top_of feedback]
-set cap_y [expr {$reset_top + 0.3 + $cap_half}]
+set cap_y [expr {$reset_top + $reset_cap_gap + $cap_half}]
 set det_y [expr {$cap_y + $cap_half - 0.3}]
 set injection_x [expr {$source_x + 0.1 + $cap_half}]
 set feedback_x [expr {$injection_x + 2 * $plate_half + $plate_space}]
@@ -109,11 +114,12 @@ set ring_top [expr {$input_y + [top_of input] + $ring_margin}]
 ring p $ring_left $rail_y $ring_right $ring_top
 
 # route DET from the left edge to the Mf sources, the plates and the input gate
-rect m1 [expr {$source_x - 0.41}] $reset_bottom [expr {$source_x - 0.11}] [expr {$det_y + 0.145}]
+set strap_x [expr {$source_x - $det_strap_offset}]
+rect m1 [expr {$strap_x - 0.15}] $reset_bottom [expr {$strap_x + 0.15}] [expr {$det_y + 0.145}]
 foreach y $reset_rows {
-  rect m1 [expr {$source_x - 0.41}] [expr {$y + $reset_contact_y - 0.08}] $source_x [expr {$y + $reset_contact_y + 0.08}]
+  rect m1 [expr {$strap_x - 0.15}] [expr {$y + $reset_contact_y - 0.08}] $source_x [expr {$y + $reset_contact_y + 0.08}]
 }
-via 1 [expr {$source_x - 0.26}] $det_y y y
+via 1 $strap_x $det_y y y
 wire m2 0 $det_y $det_x $det_y 0.3
 via 2 $det_x $det_y long long
 via 3 $det_x $det_y long long

@@ -79,14 +79,14 @@ proc pin {name index layer x1 y1 x2 y2} {
 # Each device is its own cell, drawn by the kit's generator. The generator's port labels
 # give the positions of the first contact, the next contact and the first gate, and are
 # then erased so that only the top cell carries names.
-proc device {cell type w l {fingers 1} {gate_side top} {joined 0}} {
+proc device {cell type w l {fingers 1} {gate_side top} {joined 0} {extra {}}} {
   load $cell -silent
   box values 0 0 0 0
   set top [expr {$gate_side eq "top" || $gate_side eq "both"}]
   set bottom [expr {$gate_side eq "bottom" || $gate_side eq "both"}]
   set params [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf $fingers \
       topc $top botc $bottom conn_gates $joined guard 0 doports 1 \
-      viasrc 0 viadrn 0 viagate 0]]
+      viasrc 0 viadrn 0 viagate 0] $extra]
   sg13g2::${type}_draw $params
   set names [findlabel -glob *]
   set first [expr {$fingers == 1 ? "D" : "D0"}]

@@ -37,76 +37,87 @@ The gate current of M1 depends strongly on its drain voltage, because overlap tu
 
 ## Reset transistor and its gate
 
-Mf is three fingers of 0.15 um / 10 um in deep subthreshold. Its gate voltage for 10 pA is close to zero gate-source voltage and moves by about 330 mV between slow_cold and fast_hot, so `vfb` cannot be a fixed voltage. The bias block builds it from a replica of the input branch at one sixth of its current and at the same current density:
+Mf is three fingers of 0.15 um / 10 um in deep subthreshold. Its gate voltage for 10 pA is close to zero gate-source voltage and moves by about 380 mV between slow_cold and fast_hot, so `vfb` cannot be a fixed voltage. The bias block builds it from a replica of the input branch at half of its current and at the same current density:
 
-- A 0.75 um / 1 um PMOS on `vpsrc` (one sixth of M2), one 5 um finger of M1 as the replica input device, one finger of M3 on `vcasp`, which holds the replica's fold at the CSA's fold level, and a copy of the M5 sink. The replica input then sits 2.2 to 4.4 mV above `det` over corners (`csa_op`). A 6 um x 6 um cap_cmim from the replica input to its fold damps that small loop.
-- Mfr, thirty Mf fingers with their source on the replica input, takes 75 to 102 pA from `vbp` through two mirrors of like devices: four vbp units in series into five 1 um / 4 um diode units, seven of those in series into ten 0.5 um / 2 um PMOS diode units, and ten of those in series into the replica drain. Units of one size in series and in parallel keep the ratio at every corner.
-- A 0.15 um / 4 um NMOS follower shifts the replica drain down to the Mfr gate (`vfbr`). Its sink (16 um / 1 um) stays near saturation at the 30 mV gate level of fast_hot and 70 C, which keeps Mfr at 136 mV of drain-source voltage or more there.
-- A second, matched follower drives `vfb`, so the amplifier never loads the replica. The two followers' mismatch, about 7 mV, moves I_F by about 20% per sigma. Larger followers drew enough gate current to upset the replica, so this stays as a known limitation.
+- A 4.5 um / 2 um PMOS on `vpsrc` (half of M2, at its L), three 5 um fingers of M1 as the replica input device (15 um / 0.5 um), one finger of M3 on `vcasp`, which holds the replica's fold at the CSA's fold level, and a copy of the M5 sink. The replica input then sits 1.4 to 2.0 mV below `det` over corners and temperatures (`csa_op`). A 10.4 um x 10.4 um cap_cmim from the replica input to its fold damps that small loop.
+- Mfr, 98 Mf fingers with their source on the replica input, takes its current from `vbp` through two mirrors of like devices: four vbp units in series into five 2 um / 8 um diode units, seven of those in series into five 1 um / 4 um PMOS diode units, and five of those in series into the replica drain. Units of one size in series and in parallel keep the ratio at every corner, and their area (four times that of the first design at the same W/L) halves their Vt mismatch. I_F is 3/98 of the replica current.
+- A 0.15 um / 4 um NMOS follower shifts the replica drain down to the Mfr gate (`vfbr`). Its sink (16 um / 1 um) stays near saturation at the 30 mV gate level of fast_hot and 70 C, which keeps Mfr at 148 mV of drain-source voltage or more there.
+- A second, matched follower drives `vfb` through the wake, so that the amplifier never loads the replica while it settles. Once the wake is over, a switch ties `vfb` to `vfbr`, so that Mf and Mfr see the same gate voltage and the two followers' mismatch (about 7 mV, which moved I_F by about 20% per sigma) no longer reaches I_F (note on the reset current under mismatch).
 
-The replica loop closes through the pair of ports `vfbr` and `vfbr_fb`, which the channel top level ties, so the loop bench can break it there. Each of Mfr's fingers carries about the current of an Mf finger (2.7 against 3.2 pA at tt), which is what the copy of the input level sets.
+The replica loop closes through the pair of ports `vfbr` and `vfbr_fb`, which the channel top level ties, so the loop bench can break it there.
 
-The replica copies the input level and therefore the process and temperature shift of Mf, but not the gate current of M1. The gate current changes sign with the fold voltage, and a mirror working at 1 pA would need milliseconds to settle. I_F is therefore set with margin over the worst gate current at the fold bias above, and held between two project rows: at least three times the leakage plus gate current (`mf_margin`), and at most 14 pA (`mf_forward`), because the baseline shift after a hit grows by 11 to 14 e for each picoampere of return current (design review, D1 and E1).
+The replica copies the input level and therefore the process and temperature shift of Mf, but not the gate current of M1. The gate current changes sign with the fold voltage, and a mirror working at 1 pA would need milliseconds to settle. I_F is therefore set with margin over the worst gate current at the fold bias above, and held between two project rows: at least three times the current that Mf carries at rest (`mf_margin`), and at most 14 pA (`mf_forward`), because the baseline shift after a hit grows by 11 to 14 e for each picoampere of return current (design review, D1 and E1). Both rows also run with 16 mismatch samples at slow_cold and fast_hot.
 
-## Operating point
+## Operating point and reset current
 
-The figures below are from `benches/csa_op.sp` (amplifier and bias block together, schematic) in the channel sign-off run of the README, at 27 C. I_F is the current of a copy of Mf with the same gate and source voltages and its drain at VDD; since Mfr runs at a lower drain voltage, the figure at fast_hot and 70 C reads about 10% above the current that the replica sets. The margin is I_F / (1 pA + I_G).
+The figures below are from `benches/csa_op.sp` (amplifier and bias block together; the CSA extracted, the bias block on its schematic) in the channel sign-off run of the README. The bench reads Mf at the CSA's ports, since the extracted CSA's devices are renumbered:
 
-| Figure | tt | slow_cold | fast_hot |
+- The rest drop V from `det` to `out` is Mf's drain-source voltage. In subthreshold Mf carries I_F (1 - exp(-V/U_T)), so the margin I_F / I_in is 1 / (1 - exp(-V/U_T)), where I_in is all the current that Mf carries at rest: the 1 pA of leakage, the input device's gate current and the junctions on `det`.
+- A 4000 e step out of DET lifts the output by about 130 mV, which saturates Mf (its drop stays above 3.4 U_T through the window). The output then falls at (I_F - I_in) / Cf. Two samples of the return, 2 and 10 us after the step, give the slope, and the line through them, taken back to the step, gives the step height and so Cf = Q / height. I_F is Cf times the slope over 1 - 1/margin.
+
+| Figure, 27 C | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Input current (uA) | 26.2 | 25.8 | 25.1 |
-| det (V) | 0.270 | 0.317 | 0.224 |
-| out (V) | 0.277 | 0.323 | 0.232 |
+| det (V) | 0.271 | 0.316 | 0.228 |
+| out (V) | 0.278 | 0.321 | 0.238 |
 | Fold (V) | 0.597 | 0.658 | 0.536 |
-| vpsrc (V) | 0.469 | 0.299 | 0.653 |
-| vfb (V) | 0.244 | 0.363 | 0.126 |
-| Replica input above det (mV) | 3.2 | 2.2 | 4.2 |
-| Mfr current (pA) | 81 | 75 | 88 |
-| Gate current I_G (pA) | 1.01 | 0.49 | 1.60 |
-| Mf forward current I_F (pA) | 9.75 | 8.33 | 11.30 |
-| Margin I_F / (I_leak + I_G) | 4.85 | 5.58 | 4.34 |
+| vpsrc (V) | 0.473 | 0.312 | 0.643 |
+| vfb (V) | 0.249 | 0.365 | 0.133 |
+| Replica input against det (mV) | -1.55 | -1.63 | -1.55 |
+| Rest drop of Mf (mV) | 6.64 | 5.40 | 10.33 |
+| Margin I_F / I_in | 4.42 | 5.31 | 3.04 |
+| Mf forward current I_F (pA) | 9.64 | 8.07 | 10.87 |
+| Current that Mf carries at rest, I_in (pA) | 2.18 | 1.52 | 3.58 |
+| Cf from the step (fF) | 5.37 | 5.83 | 4.93 |
 
-Over 0, 27 and 70 C at the three corners, I_F runs from 7.85 pA (slow_cold, 0 C) to 13.26 pA (fast_hot, 70 C), and the margin from 4.33 to 6.06.
+Over 0, 27 and 70 C at the three corners, I_F runs from 5.49 pA (slow_cold, 0 C) to 11.16 pA (fast_hot, 70 C), and the margin from 2.80 (fast_hot, 70 C) to 5.92. At fast_hot and 70 C the CSA carries 3.98 pA at rest: 1 pA of leakage and about 2.7 pA of gate current of the input device, mostly its gate-source overlap (six 0.45 pA fingers, one-off operating point of that run's deck with device probes), and its margin misses the row of three.
+
+With 16 mismatch samples (the same bench and run) the sigma of I_F is 9.8%, 9.0% and 8.0% of the mean at fast_hot and 0, 27 and 70 C, and 11.5%, 8.4% and 7.5% at slow_cold; the samples' I_F runs from 4.46 pA (slow_cold, 0 C) to 13.23 pA (fast_hot, 0 C), within the 14 pA row. The margin falls to 2.84 at slow_cold and 0 C and to 2.39 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). What remains of the sigma is the Vt mismatch of M1 against the replica input and of Mf itself, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
 
 ## Bias block
 
-| Output | Source | Level at tt (op of the wake bench, schematic) |
+| Output | Source | Level at tt, 27 C |
 |---|---|---|
 | vbn | four strings of two 2 um / 2 um NMOS diodes in parallel carrying IBIAS; every vbn mirror is a stack of the same unit | 0.285 V |
 | vbp | 2 um / 2 um PMOS diode on one vbn unit (1 uA) | 0.694 V |
-| vpsrc | 0.15 um / 1 um PMOS diode on one vbn unit (`vpd`), through an NMOS pseudo-resistor into 2.4 pF | 0.469 V |
+| vpsrc | 0.3 um / 2 um PMOS diode on one vbn unit (`vpd`), through an NMOS pseudo-resistor into 2.4 pF of cap_cmim and 5.7 pF of thick-oxide gate | 0.473 V |
 | vcasp | 10 um / 1 um NMOS diode on four vbp units in series (0.25 uA) | 0.144 V |
 | vcasn | 0.5 um / 4 um NMOS diode on four vbp units in series | 0.327 V |
 | vbl | 2.5 um / 25 um NMOS diode, fed 1 uA by a 2 um / 8 um PMOS mirror from three strings of three vbn units | 0.427 V |
 | vunit | thirteen 1 um / 8 um NMOS diodes fed about 150 nA by eight vbp units in series, 2.4 pF of cap_cmim to VSS only | 0.161 V |
 | vhys | its own 1 um / 8 um NMOS diode, fed by a 0.3 um / 40 um PMOS from vbp | 0.161 V |
-| vfb | replica described above, 2.4 pF of cap_cmim to VSS | 0.244 V |
+| vfb | replica described above, 2.4 pF of cap_cmim to VSS | 0.249 V |
+
+The levels of `vpsrc` and `vfb` are from `csa_op` in the channel sign-off run; the others are from the operating point of the wake bench (schematic) before the replica and the source filter were changed, which left those lines as they were.
 
 The DAC units, the hysteresis unit and the replica each have their own diode and line, so an edge of the discriminator does not reach `vfb` (design review, D2). The DAC line still moves by a few millivolts while a pulse is above threshold, because the units steered to the threshold side enter triode and draw their gate charge from it; it recovers in about 0.7 us (note on the DAC line kick).
 
-The pseudo-resistor is a 0.15 um / 3 um NMOS whose gate is held one Vgs above `vpd` by a 2 um / 1 um NMOS diode fed about 10 nA from vbp. It is about 18 Mohm at tt, 6 Mohm at fast_hot and 56 Mohm at slow_cold, which with 2.4 pF of cap_cmim to VDD places the filter pole between 1 and 11 kHz. It departs from the plan's PMOS of at least 100 Mohm, which ran out of gate headroom at slow_cold (note on the source filter at slow_cold). It must carry the gate leakage of M2, which is why M2 is kept small (4.5 um / 1 um).
+The pseudo-resistor is a 2.7 um / 1 um NMOS whose gate is held one Vgs above `vpd` by a 2 um / 1 um NMOS diode fed about 10 nA from vbp, about 1.9 Mohm at tt. The filter capacitance is 2.4 pF of cap_cmim and about 5.7 pF of thick-oxide PMOS gate (800 um / 2 um, drawn under the cap_cmim), both to VDD, which places the time constant near 15 us at tt. The thick-oxide gate has no gate leakage to load the pseudo-resistor. The first filter, 0.15 um / 3 um of about 18 Mohm on 2.4 pF with a 0.15 um / 1 um diode, gave 16 e of the ENC at tt, and the larger M2 (9 um / 2 um) leaks more into it, so the filter was made wider and lower in resistance with more capacitance (note on the quieter source filter). It departs from the plan's PMOS of at least 100 Mohm, which ran out of gate headroom at slow_cold (note on the source filter at slow_cold).
 
 The `vbl` diode was 0.3 um / 4 um and alone gave about 46 e of the threshold spread before trim. It is now 2.5 um / 25 um, fed from its own PMOS mirror, and the `vbn` reference is built of the same composite units as its mirrors (note on the baseline spread).
 
-One switch, MPbs, is a thick-oxide `sg13_hv_pmos`: it connects three boost units to the replica drain during the wake hold and must leak only a few picoamperes into it when off. Every other device of the channel is `sg13_lv`.
+Two devices are thick-oxide `sg13_hv_pmos`: the switch MPbs, which connects three boost units to the replica drain early in the wake and must leak only a few picoamperes into it when off, and the filter gate MPcps on `vpsrc`, which must not leak into the pseudo-resistor. Every other transistor of the channel is `sg13_lv`.
 
 ## Power-down and wake-up
 
 While PD is high, every mirror is off: `vbn`, `vunit` and `vhys` are clamped to VSS, `vbp`, the mirror diode of `vpsrc` and the `vbl` mirror are pulled to VDD, the replica drain is pulled low, and IBIAS is diverted to VSS. A timer capacitor is held discharged.
 
-When PD falls, the mirrors start, and `vpsrc` follows its mirror diode through two bypass switches (one PMOS, one NMOS) across the pseudo-resistor. A current from vbp through a 0.3 um / 20 um PMOS charges the 18 um x 18 um timer capacitor, and the hold signal ends about 10 us after PD falls. During hold `vfb` is pulled to VDD, so Mf ties the input to the output, and three boost units speed up the replica drain. When hold ends, the bypasses open, the pull-up on `vfb` releases, and the `vfb` follower discharges its 2.4 pF, so `vfb` ramps down over several microseconds. The slow ramp limits the charge that Mf injects into the input as it turns off.
+When PD falls, the mirrors start, and `vpsrc` follows its mirror diode through two bypass switches (one PMOS, one NMOS) across the pseudo-resistor. A current from vbp through a 0.3 um / 20 um PMOS charges the 18 um x 18 um timer capacitor, and three inverters on the timer node, each with its own threshold, sequence the wake (times from a one-off run of the `csa_wake` deck at tt with the channel run's netlists, saving the timer's outputs):
+
+1. The boost end: an inverter with a weak 0.15 um / 20 um pull-up trips first, about 7 us after PD falls, and opens the thick-oxide switch of the three boost units that speed up the replica drain. An NMOS then holds the node between the switch and the units at VSS (note on the floating boost node).
+2. The hold: an inverter of 1 um long devices ends hold about 11 us after PD falls. During hold `vfb` is pulled to VDD, so Mf ties the input to the output. When hold ends, the pull-up releases and the `vfb` follower discharges its 2.4 pF, so `vfb` ramps down over several microseconds, which limits the charge that Mf injects into the input as it turns off.
+3. The tie: an inverter with a strong 2 um pull-up and a weak 0.15 um / 20 um pull-down trips last, near the top of the timer ramp, about 20 us after PD falls and 9 us after hold ends. It opens the bypasses of the source filter and closes the switch that ties `vfb` to `vfbr`. Tied earlier, `vfb`'s 2.4 pF would dump its charge into the replica while it is still settling.
 
 The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1 ms, and reports the last time the output leaves a 3 mV band around its mean level from 950 us to 1 ms. The project row `csa_wake_time` holds it to 50 us.
 
 | Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
 |---|---|---|---|
-| tt | 30.6 us | 42.8 uA | 2.0 uA |
-| slow_cold | 29.4 us | 40.9 uA | 2.0 uA |
-| fast_hot | 20.0 us | 43.2 uA | 2.0 uA |
+| tt | @WAKE_TT@ | @ON_TT@ | @PD_TT@ |
+| slow_cold | @WAKE_SC@ | @ON_SC@ | @PD_SC@ |
+| fast_hot | @WAKE_FH@ | @ON_FH@ | @PD_FH@ |
 
-These come from the channel sign-off run (`csa_wake`, CSA and bias block, schematic); the supply current is that of the CSA and bias block with IBIAS, not of the whole channel.
+These come from the channel sign-off run (`csa_wake`; the CSA extracted, the bias block on its schematic); the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
 
-The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At ff, 70 C and 1.08 V with bcs passives the output settles 50.6 us after PD (`make crossings`, schematic), because the replica drain settles over about 50 us after the `vfb` ramp and the output dips by about 4 mV; that case is on the pending list (note on the crossings).
+The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings of the ranges, `make crossings` gives @WAKE_X@ (note on the crossings); at ff, 70 C and 1.08 V with bcs passives the first design settled in 50.6 us.
 
 ## Noise of the channel
 

@@ -6,7 +6,7 @@ Cause. The two 0.15 um / 4 um followers that drive `vfb` and the Mfr gate carry 
 
 Fix, in three steps (each run with 16 samples at slow_cold and fast_hot, 0, 27 and 70 C):
 
-1. A switch ties `vfb` to the Mfr gate once the wake is over, so that Mf and Mfr see one gate voltage and the followers' offset leaves I_F. The tie is timed by a skewed inverter on the wake timer, about 8 us after hold ends; tied any earlier, `vfb`'s 2.4 pF dumps its charge into the replica and the wake grows.
+1. A switch ties `vfb` to the Mfr gate once the wake is over, so that Mf and Mfr see one gate voltage and the followers' offset leaves I_F. The tie is timed by a skewed inverter on the wake timer, about 9 us after hold ends; tied any earlier, `vfb`'s 2.4 pF dumps its charge into the replica and the wake grows.
 2. The replica input is three fingers of M1 (15 um / 0.5 um) with a source of half M2, and every mirror unit of the reference has four times its area at the same W/L (2 um / 8 um NMOS, 1 um / 4 um PMOS); the reference chain runs at four times its current, five units in series into five diodes.
 3. Mfr is 98 fingers of Mf's 0.15 um / 10 um, which centres I_F at 11.1 pA at fast_hot and 70 C.
 

@@ -4,4 +4,4 @@ Failure. The bias block's share of the ENC behind `vpsrc` was 16 e at tt (channe
 
 Cause. The filter must be quiet, which wants a large capacitor, and settle in the wake window with M2's gate current on it, which wants a small resistance. A diode at another L than M2 also leaves M2's current off the ratio of 30 at the corners.
 
-Fix. MPps is 0.3 um / 2 um, at the L of M2. MNres is 2.7 um / 1 um (about 1.9 Mohm at tt), and a thick-oxide PMOS gate of 800 um / 2 um (about 5.7 pF, no gate leakage, drawn under Cps) joins Cps, for a time constant near 15 us. The bypass switches now open with the tie, about 8 us after hold. The ENC term table in the CSA document gives what remains.
+Fix. MPps is 0.3 um / 2 um, at the L of M2. MNres is 2.7 um / 1 um (about 1.9 Mohm at tt), and a thick-oxide PMOS gate of 800 um / 2 um (about 5.7 pF, no gate leakage, drawn under Cps) joins Cps, for a time constant near 15 us. The bypass switches now open with the tie, about 9 us after hold ends. The ENC term table in the CSA document gives what remains.
