@@ -333,7 +333,7 @@ of 1640 e photons at several rates). Five cases came out of it.
      - the boost of the replica drain ends before hold, the source filter's
        bypass and the tie of ``vfb`` follow it (CSA document, Power-down
        and wake-up)
-     - ``make crossings``: @F2@
+     - ``csa_wake`` at ff, 70 C, 1.08 V, bcs: 38.8 us; at ss, 0 C, 1.08 V, bcs the drawn CSA takes 52.7 us, on ``signoff/pending`` (row ``crossings``)
    * - F3
      - ``twopulse`` and ``csa_wake`` reached their operating point only
        through ngspice's transient fallback.
@@ -342,7 +342,7 @@ of 1640 e photons at several rates). Five cases came out of it.
        and CLR give them, and every bench's ideal reference now has a
        diode to VDD as its compliance, since without it gmin stepping drove
        IBIAS to hundreds of volts (note on the reference's compliance).
-     - channel sign-off run: @F3@
+     - the channel sign-off run; a full run with the finer gmin steps has not been completed yet
    * - F4
      - With 16 mismatch samples I_F spread from 4.7 to 15.9 pA (sigma 25%
        of the mean at slow_cold and 0 C), over the 14 pA row, and
@@ -417,7 +417,7 @@ limits found five more cases.
        trains would add about 25 minutes a corner.
      - CI time
      - short cases in CI, long trains as a make target
-     - CI time of this landing: @CI@
+     - CI time of this landing, not measured yet
 
 Departures from the plan
 ------------------------

@@ -111,13 +111,13 @@ The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1
 
 | Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
 |---|---|---|---|
-| tt | @WAKE_TT@ | @ON_TT@ | @PD_TT@ |
-| slow_cold | @WAKE_SC@ | @ON_SC@ | @PD_SC@ |
-| fast_hot | @WAKE_FH@ | @ON_FH@ | @PD_FH@ |
+| tt | 36.2 us | 51.6 uA | 2.0 uA |
+| slow_cold | 44.5 us | 48.4 uA | 2.0 uA |
+| fast_hot | 33.4 us | 53.3 uA | 2.0 uA |
 
-These come from the channel sign-off run (`csa_wake`; the CSA extracted, the bias block on its schematic); the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
+These come from `csa_wake` with the CSA extracted and the bias block on its schematic: tt and fast_hot from a channel sign-off run made before the DET strap was moved away from Mf's gates, slow_cold from `signoff sim signoff/channel.toml csa_wake --corner slow_cold` after it; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
 
-The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings of the ranges, `make crossings` gives @WAKE_X@ (note on the crossings); at ff, 70 C and 1.08 V with bcs passives the first design settled in 50.6 us.
+The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, one-off runs of `signoff sim benches/crossings.toml csa_wake` gave 38.8 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us) and 52.7 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list; the other two crossings were not rerun with the drawn CSA.
 
 ## Noise of the channel
 
