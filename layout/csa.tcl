@@ -55,8 +55,8 @@ mos source sg13_lv_pmos [expr {$source_w / double($source_fingers)}] $source_l $
 mos cascode_p sg13_lv_pmos [expr {$cascode_p_w / double($cascode_p_fingers)}] $cascode_p_l $cascode_p_fingers bottom 1
 mos cascode_n sg13_lv_nmos [expr {$cascode_n_w / double($cascode_n_fingers)}] $cascode_n_l $cascode_n_fingers top 1
 mos sink sg13_lv_nmos $sink_w $sink_l $sink_units top 1
-# Mf's gate contact covers only the middle of its 10 um, away from the DET and fb ends, since
-# every fF from vfb to DET injects charge as vfb ramps down after the wake hold
+# Mf's gate contact covers only the middle of its 10 um, so that the vfb strap stands away from
+# the fb strap at the drain end
 mos reset sg13_lv_nmos [expr {$reset_w / double($reset_fingers)}] $reset_l 1 top 0 {polycov 20}
 mos follower sg13_lv_pmos $follower_w $follower_l 1 bottom
 mos follower_bias sg13_lv_pmos $follower_bias_w $follower_bias_l $follower_bias_units bottom 1
