@@ -66,18 +66,18 @@ capacitor injection $cap_side
 load $top -silent
 
 # Stack Mf as three single-finger devices above the VSS rail, sources on the left. The
-# source and drain straps stand clear of the gate contacts, which run the whole finger.
+# source and drain straps stand clear of the gate heads.
 set reset_y 1.2
 set reset_pitch 1.3
 set reset_cap_gap 1.2
 # the DET strap stands clear of Mf's gate heads, whose coupling to DET injects charge as vfb ramps down
 set det_strap_offset 1.2
-lassign $shape(reset) reset_first reset_pitch_x reset_contact_y - reset_gate_y
+lassign $shape(reset) reset_first reset_pitch_x reset_contact_y reset_gate_x reset_gate_y
 set source_x 1.41
 set reset_x [expr {$source_x - $reset_first}]
 set drain_x [expr {$source_x + $reset_pitch_x}]
 set fb_x [expr {$drain_x + 0.26}]
-set vfb_x [expr {$reset_x + [lindex $shape(reset) 3]}]
+set vfb_x [expr {$reset_x + $reset_gate_x}]
 for {set k 0} {$k < $reset_fingers} {incr k} {
   set y [expr {$reset_y + $k * $reset_pitch}]
   place reset$k reset $reset_x $y
