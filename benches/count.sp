@@ -88,23 +88,15 @@ vtrim4 trim4_drive 0 {vdd}
 .endif
 
 .control
-* measure the sensitivity of the channel alone, threshold far below
-tran 10n 14u
-meas tran base find v(xdut.sh) at=7.9u
-meas tran low min v(xdut.sh) from=8u to=14u
-let volts_per_e = (base - low)/1640
-echo "volts_per_e = $&volts_per_e"
-set volts_per_e_set = $&volts_per_e
-meas tran vdd_settled find v(vdd) at=7.9u
-let half = vdd_settled/2
+* find the trip point of VTH at code 16 with sh at rest, coarse then fine from below the hysteresis.
+* The sweeps run first: a DC analysis starts from the last solution, and after the sensitivity's
+* transient DET, the CSA output and the replica's output, which only a few pA hold, stayed where
+* the pulse had left them, with sh tens of mV from rest (note on DC sweeps after a transient).
+* The coarse sweep starts at the operating point of the other benches, VTH = 0.15 V, and spans
+* every corner's rest level of sh.
+dc vvth 0.15 0.55 2m
+let half = v(vdd)[0]/2
 set half_set = $&half
-let sweep_lo = base - 0.08
-let sweep_hi = base + 0.08
-set sweep_lo_set = $&sweep_lo
-set sweep_hi_set = $&sweep_hi
-
-* find the trip point of VTH at code 16 with sh at rest, coarse then fine from below the hysteresis
-dc vvth $sweep_lo_set $sweep_hi_set 2m
 meas dc coarse when v(xdut.dout)=$half_set rise=1
 let fine_lo = coarse - 6m
 let fine_hi = coarse + 3m
@@ -112,8 +104,16 @@ set fine_lo_set = $&fine_lo
 set fine_hi_set = $&fine_hi
 dc vvth $fine_lo_set $fine_hi_set 0.1m
 meas dc trip when v(xdut.dout)=$half_set rise=1
-let vth_600 = trip - 600*$volts_per_e_set
-echo "trip_v = $&trip"
+set trip_set = $&trip
+
+* then the sensitivity of the channel alone, threshold far below
+tran 10n 14u
+meas tran base find v(xdut.sh) at=7.9u
+meas tran low min v(xdut.sh) from=8u to=14u
+let volts_per_e = (base - low)/1640
+echo "volts_per_e = $&volts_per_e"
+let vth_600 = $trip_set - 600*volts_per_e
+echo "trip_v = $trip_set"
 echo "vth_600_v = $&vth_600"
 set vth_set = $&vth_600
 

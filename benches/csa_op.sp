@@ -31,7 +31,9 @@ btemp temp_c 0 v=temper
 xbias ibias pd vbn vbp vunit vhys vbl vpsrc vcasp vcasn vfb vfbr vfbr vdd vss bias
 xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
 
-.option method=gear reltol=1e-4
+* A tenth of the usual relative tolerance: at 1e-4 Newton accepts about 27 uV of error at DET, which
+* on 460 fF is charge enough to stall the return of the extracted CSA in some mismatch samples
+.option method=gear reltol=1e-5
 .control
 set num_threads=1
 op

@@ -67,7 +67,9 @@ def csa_deck(header, netlist, vdd):
         "xwsfo sfo 0 cparasitic C=5f",
         "xwsh sh 0 cparasitic C=10f",
         "csh sh 0 40f",
-        ".option method=gear reltol=1e-4",
+        "* A tenth of the usual relative tolerance: at 1e-4 Newton accepts about 27 uV of error at DET,",
+        "* which on 460 fF is charge enough to stall the slow return of the extracted CSA after a pulse",
+        ".option method=gear reltol=1e-5",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -75,8 +77,6 @@ def csa_deck(header, netlist, vdd):
         'echo "out_rest_v = $&v(out)"',
         'echo "det_rest_v = $&v(det)"',
         'echo "sfo_rest_v = $&v(sfo)"',
-        "let ig_pa = @n.xcsa.xm1.nsg13_lv_nmos[ige]*1e12",
-        'echo "ig_pa = $&ig_pa"',
         "",
         "* output resistance of the follower, 1 A into sfo",
         "alter @iq[acmag] = 0",
@@ -253,10 +253,13 @@ def main():
     try:
         # CSA and follower
         run, log = simulate(folder, "csa", csa_deck(header, netlist, vdd))
-        rest = read_values(log, ["out_rest_v", "det_rest_v", "sfo_rest_v", "ig_pa", "follower_r_ohm"])
+        rest = read_values(log, ["out_rest_v", "det_rest_v", "sfo_rest_v", "follower_r_ohm"])
         waves = {charge: load_columns(run / f"csa_{charge}.dat") for charge in CSA_CHARGES_E}
-        i_gate = rest["ig_pa"] * 1e-12
-        csa = fit_csa(waves, rest["out_rest_v"], PULSE_AT, temp_c, DETECTOR_LEAK, i_gate)
+        # the CSA's input current comes from Mf's drop at rest, read at the ports, as the
+        # extracted CSA's devices have no names to probe
+        rest_drop = rest["out_rest_v"] - rest["det_rest_v"]
+        csa = fit_csa(waves, rest["out_rest_v"], PULSE_AT, temp_c, DETECTOR_LEAK, rest_drop)
+        i_gate = csa["i_gate"]
         follower_gain = fit_follower_gain(waves, rest["out_rest_v"], rest["sfo_rest_v"], PULSE_AT)
         follower_r = abs(rest["follower_r_ohm"])
 

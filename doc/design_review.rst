@@ -342,7 +342,17 @@ of 1640 e photons at several rates). Five cases came out of it.
        and CLR give them, and every bench's ideal reference now has a
        diode to VDD as its compliance, since without it gmin stepping drove
        IBIAS to hundreds of volts (note on the reference's compliance).
-     - the channel sign-off run; a full run with the finer gmin steps has not been completed yet
+       The channel configuration steps gmin by 2 in place of 10, and the
+       trim search by 10 in its own deck (note on the gmin step factor).
+       Benches that read a
+       DC sweep no longer start it from a transient's state (note on DC
+       sweeps after a transient), and ``csa_op`` refuses a run whose
+       operating point went through the fallback.
+     - not met yet: in the channel sign-off run ``twopulse`` and
+       ``csa_wake`` still reach some operating points through the fallback,
+       which signoff notes (note on the gmin step factor); one of the 96
+       mismatch samples of ``csa_op`` is refused for it, on
+       ``signoff/pending`` (row ``mf_forward_mismatch``)
    * - F4
      - With 16 mismatch samples I_F spread from 4.7 to 15.9 pA (sigma 25%
        of the mean at slow_cold and 0 C), over the 14 pA row, and
@@ -410,8 +420,9 @@ limits found five more cases.
      - I_F and the margin from the CSA's ports (rest drop and return after
        a 4000 e step); the device terms from ``make noise-terms`` on the
        schematic
-     - ``csa_op`` on the extracted CSA in the channel run; the ENC term
-       table of the CSA document
+     - ``csa_op`` on the extracted CSA in the channel run; the model bench
+       likewise takes the gate current from Mf's rest drop at the ports
+       (model document); the ENC term table of the CSA document
    * - G5
      - The channel run already took about 21 minutes, and long photon
        trains would add about 25 minutes a corner.

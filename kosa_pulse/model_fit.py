@@ -49,12 +49,18 @@ def csa_grid(span):
     return np.concatenate((early, late))
 
 
-def fit_csa(waves, out_rest, pulse_at, temp_c, i_leak, i_gate):
-    """Effective Cf, rise and Mf's forward current from CSA pulses at two or more charges.
+def fit_csa(waves, out_rest, pulse_at, temp_c, i_leak, rest_drop):
+    """Effective Cf, rise, Mf's forward current and the CSA's input current from CSA pulses at two
+    or more charges and Mf's drop at rest, all read at the CSA's ports.
 
-    Only the net return current I_F - I_leak - I_G shapes the waveform, so I_F is the
-    fitted net current plus the leakage and the gate current from the operating point.
+    At rest Mf carries the leakage and the input current, I_F (1 - exp(-V/U_T)) = I_leak + I_G,
+    so with the net return current I_net = I_F - I_leak - I_G the load is
+    I_leak + I_G = I_net (exp(V/U_T) - 1). The fit varies Cf, the rise and I_net; the rest drop V
+    ties I_F and I_G to I_net.
     """
+    if rest_drop <= 0:
+        raise FigureError(f"Mf's drop at rest is {rest_drop * 1e3:.3g} mV; it must be positive")
+    rest_ratio = math.exp(rest_drop / model.thermal_voltage(temp_c))
     grids = {}
     for charge, columns in waves.items():
         time = _column(columns, "time") - pulse_at
@@ -79,8 +85,9 @@ def fit_csa(waves, out_rest, pulse_at, temp_c, i_leak, i_gate):
 
     def parameters(vector):
         cf, rise, net = np.exp(vector)
+        load = net * (rest_ratio - 1.0)
         return model.Parameters(
-            cf=cf, rise=rise, i_forward=net + i_leak + i_gate, i_leak=i_leak, i_gate=i_gate, temp_c=temp_c,
+            cf=cf, rise=rise, i_forward=net + load, i_leak=i_leak, i_gate=load - i_leak, temp_c=temp_c,
             follower_gain=1.0, follower_r=0.0, rs=1.0, c1=1.0, rf=1.0, c2=1.0, ota_ugf=1.0, c_vm=0.0,
         )
 
@@ -98,7 +105,7 @@ def fit_csa(waves, out_rest, pulse_at, temp_c, i_leak, i_gate):
     fitted = parameters(result.x)
     rms = math.sqrt(np.mean(result.fun**2))
     print(f"model: CSA fit, residual {rms * 100:.2f}% of the step", flush=True)
-    return {"cf": fitted.cf, "rise": fitted.rise, "i_forward": fitted.i_forward, "residual": rms}
+    return {"cf": fitted.cf, "rise": fitted.rise, "i_forward": fitted.i_forward, "i_gate": fitted.i_gate, "residual": rms}
 
 
 def fit_follower_gain(waves, out_rest, sfo_rest, pulse_at):

@@ -189,6 +189,10 @@ def twopulse(text, folder=None):
 
 
 def csa_op(text, folder=None):
+    # A transient operating point leaves the replica's loop and the wake logic where the ramp
+    # stopped, so the rest levels and the return would be read from an unsettled CSA.
+    if "Transient op started" in text:
+        raise FigureError("the operating point converged only by ngspice's transient fallback, so the CSA is not at rest")
     names = [
         "rest_drop_mv",
         "temp_c",

@@ -85,3 +85,9 @@ def test_csa_op_missing_or_garbled_value_fails():
 def test_csa_op_return_too_near_rest_fails():
     with pytest.raises(FigureError, match="U_T"):
         post.csa_op(csa_op_log(late_drop_mv=60.0))
+
+
+def test_csa_op_after_a_transient_operating_point_fails():
+    text = "Note: Transient op started\nNote: Transient op finished successfully\n" + csa_op_log()
+    with pytest.raises(FigureError, match="transient fallback"):
+        post.csa_op(text)

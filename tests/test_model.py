@@ -217,11 +217,12 @@ def test_csa_fit_recovers_its_parameters():
     for charge in (1640, 3300):
         out = 0.3 + model.csa_output(truth, charge, np.clip(time, 0, None)) * (time >= 0)
         waves[charge] = {"time": time + 2e-6, "v(out)": out}
-    fitted = fit_csa(waves, 0.3, 2e-6, 27.0, 1e-12, 1.2e-12)
+    fitted = fit_csa(waves, 0.3, 2e-6, 27.0, 1e-12, model.rest_voltage(truth))
     print(f"fitted Cf {fitted['cf'] * 1e15:.3f} fF, I_F {fitted['i_forward'] * 1e12:.3f} pA")
     assert fitted["cf"] == pytest.approx(5.1e-15, rel=0.01)
     assert fitted["i_forward"] == pytest.approx(9.5e-12, rel=0.02)
     assert fitted["rise"] == pytest.approx(30e-9, rel=0.1)
+    assert fitted["i_gate"] == pytest.approx(1.2e-12, rel=0.05)
 
 
 def test_follower_gain_is_the_slope_over_the_return():

@@ -143,12 +143,14 @@ The current source M2 is the largest term, because it was made short to keep its
 
 - The open-loop gain at rest is lowest at fast_hot, because the output rests near 0.2 V and the load cascode is at the edge of saturation; it rises as the output moves up with a signal. The loop bench `csa_loop` gives the phase margin in the channel (README, results).
 - The two followers of the replica are small (0.15 um / 4 um) and their mismatch, about 7 mV, moves I_F by about 20% per sigma. The margin rows are met at every corner, but a channel at the edge of that spread sits nearer the 14 pA limit or the margin of three.
-- At ff, 70 C and 1.08 V with bcs passives the CSA settles 50.6 us after PD against the project's 50 us (`make crossings`), on the pending list.
+- At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles 52.7 us after PD against the project's 50 us (`make crossings`): the ramp of `vfb` at wake-up injects charge into DET through Mf's overlap and its wiring, and Mf returns it slowly near rest. A 44 um x 44 um `vfb` capacitor meets that crossing but takes ff at 1.32 V with wcs passives to 65 us. It is on the pending list.
+- At fast_hot and 70 C the margin of I_F over leakage plus the input current is 2.80, under the project's 3, because the input device's gate current there is about 3 pA and I_F is held under its 14 pA row; three attempts are recorded (notes under `doc/notes/reset-margin/`), and the rows are on the pending list.
+- In `csa_op`, one of 96 mismatch samples (slow_cold, 0 C) reaches its operating point only through ngspice's transient fallback; the bench refuses that run, and the case is on the pending list (note on the extracted CSA's return tolerance).
 - The transconductance of M2 is about a quarter of that of M1, above the target of one fifth, so M2 is the largest noise term.
 
 ## Layout
 
-The CSA is drawn as one cell, `csa`, by the Magic script `layout/csa.tcl`. Every device comes from the kit's generators (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw` and `sg13g2::cap_cmim_draw`) as a cell of its own, and the script wires them with explicit boxes and labels every port on metal in the top cell. `make layout` writes `build/gds/csa.gds` (not committed), and `make layout-png` redraws the picture below. The cell is 29.3 um by 23.0 um.
+The CSA is drawn as one cell, `csa`, by the Magic script `layout/csa.tcl`. Every device comes from the kit's generators (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw` and `sg13g2::cap_cmim_draw`) as a cell of its own, and the script wires them with explicit boxes and labels every port on metal in the top cell. `make layout` writes `build/gds/csa.gds` (not committed), and `make layout-png` redraws the picture below. The cell is 29.3 um by 23.8 um.
 
 ![Layout of the CSA](csa.png)
 
@@ -156,7 +158,7 @@ The CSA is drawn as one cell, `csa`, by the Magic script `layout/csa.tcl`. Every
 
 From the bottom up the cell holds the VSS rail, Mf, the two capacitors with the DET wire along their top edge, the NMOS row, a routing channel and the PMOS row under the VDD rail.
 
-Mf is drawn as three single-finger devices of 0.3 um / 20 um stacked above the VSS rail, sources on the left and drains on the right, and LVS merges them into the schematic's three-finger device. Cinj and Cf sit on one Metal5 bottom plate right above the Mf sources, their TopMetal1 top plates one TopMetal1 space apart. Cinj's top plate runs down to the bottom edge. Cf's runs along the cell to a via stack on the Mf drains and on to the `fb` port, so the feedback loop of Cf, that strap and Mf is about 21 um by 5 um, set by the 20 um length of Mf.
+Mf is drawn as three single-finger devices of 0.15 um / 10 um stacked above the VSS rail, sources on the left and drains on the right, and LVS merges them into the schematic's three-finger device of 0.45 um / 10 um. Each gate's contact covers only the middle of its length (`polycov 20` in the kit's generator), and the `vfb` strap that joins the three gates runs at the gates' middle, so that it stands away from the drain strap. The DET strap that joins the sources stands 1.2 um left of them, clear of the gate heads: the gate heads' coupling to DET injects charge into the input while `vfb` ramps down at wake-up (note on the wake at the crossings). Cinj and Cf sit on one Metal5 bottom plate 1.2 um above the Mf stack, their TopMetal1 top plates one TopMetal1 space apart. Cinj's top plate runs down to the bottom edge. Cf's runs along the cell to a via stack on the Mf drains and on to the `fb` port.
 
 The NMOS row holds M1 in its ring at the left, M4, and the sink. M5a to M5d are one four-finger strip with a common gate, whose inner diffusions are the nodes between the units. The PMOS row holds M2 above M1, M3 above M4 and M7a with M7b as one two-finger strip, all in one n-well on VDD, and M6 in its own n-well 1.8 um further right, tied to `sfo` by a tap above it. The channel between the rows carries `fold` and `out` on Metal3, and `vcasp` and `vbp` on one Metal3 track that is split between the left and right edges.
 
@@ -164,38 +166,38 @@ The NMOS row holds M1 in its ring at the left, M4, and the sink. M5a to M5d are 
 
 M1 has six 5 um fingers with their gates joined at the bottom, inside a ring of p+ substrate tap on VSS. Its sources rise to the ring's top side, and its drains leave over the ring on Metal2. The bottom side of the ring is part of the NMOS row's VSS rail.
 
-DET enters on Metal2 at the left edge and runs straight for 4.6 um, most of it under the bottom plate, to a via stack that reaches the plate. On the way it takes in the Mf sources. A 1.2 um Metal2 stub rises from the stack to the gate strap of M1's middle finger. No other signal runs over DET or beside it. The extracted netlist (`signoff extract signoff/csa.toml csa`, which writes `build/extracted/csa.spice`) holds 6.57 fF of wiring capacitance on `det`:
+DET enters on Metal2 at the left edge and runs straight to a via stack that reaches the plate. On the way it takes in the Mf sources through their strap. A 1.2 um Metal2 stub rises from the stack to the gate strap of M1's middle finger. No other signal runs over DET or beside it. The extracted netlist of the sign-off run (`signoff run signoff/csa.toml -j 2`, `build/signoff/csa/netlists/csa.spice`) holds 6.73 fF of wiring capacitance on `det`, under the 20 fF of the plan:
 
 | Other net | Capacitance |
 |---|---|
-| vss | 4.92 fF |
+| vss | 5.16 fF |
 | fold | 0.84 fF |
-| inj | 0.29 fF |
-| fb | 0.26 fF |
-| vfb | 0.22 fF |
+| inj | 0.30 fF |
+| fb | 0.27 fF |
+| vfb | 0.13 fF |
 | all others | 0.03 fF |
-| Total | 6.57 fF |
+| Total | 6.73 fF |
 
-The 0.26 fF to `fb` lies in parallel with Cf. About half of it is Cf's own plate fringe, which the kit's model leaves to the extraction (0.13 fF in Magic's extraction of a lone 1.77 um cap_cmim), and the rest is the top plate strap where it crosses the 0.6 um margin of the bottom plate. It makes the gain about 5% lower on the extracted CSA than on the schematic.
+The 0.27 fF to `fb` lies in parallel with Cf. About half of it is Cf's own plate fringe, which the kit's model leaves to the extraction (0.13 fF in Magic's extraction of a lone 1.77 um cap_cmim), and the rest is the top plate strap where it crosses the 0.6 um margin of the bottom plate. It makes the gain about 5% lower on the extracted CSA than on the schematic.
 
 ### Ports
 
-Places are given in the cell's own coordinates, in um, with the origin on the VSS rail at the left edge. The cell spans x = 0 to 29.35 and y = -0.18 to 22.78.
+Places are given in the cell's own coordinates, in um, with the origin on the VSS rail at the left edge. The cell spans x = 0 to 29.35 and y = -0.18 to 23.61.
 
 | Port | Layer | Place |
 |---|---|---|
-| det | Metal2 | left edge, y = 7.2 |
+| det | Metal2 | left edge, y = 8.0 |
 | inj | TopMetal1 | bottom edge, x = 2.2 to 3.8 |
-| out | Metal3 | right edge, y = 15.5 |
-| fb | TopMetal1 | right edge, y = 5.2 to 6.8 |
-| sfo | Metal2 | right edge, y = 17.9 |
-| vpsrc | Metal2 | left edge, y = 16.6 |
-| vcasp | Metal3 | left edge, y = 16.0 |
-| vcasn | Metal2 | right edge, y = 12.9 |
+| out | Metal3 | right edge, y = 16.3 |
+| fb | TopMetal1 | right edge, y = 6.0 to 7.6 |
+| sfo | Metal2 | right edge, y = 18.7 |
+| vpsrc | Metal2 | left edge, y = 17.5 |
+| vcasp | Metal3 | left edge, y = 16.9 |
+| vcasn | Metal2 | right edge, y = 13.7 |
 | vfb | Metal2 | right edge, y = 4.1 |
-| vbn | Metal2 | right edge, y = 10.9 |
-| vbp | Metal3 | right edge, y = 16.0 |
-| vdd | Metal1 | left end of the VDD rail, y = 22.3 |
+| vbn | Metal2 | right edge, y = 11.7 |
+| vbp | Metal3 | right edge, y = 16.9 |
+| vdd | Metal1 | left end of the VDD rail, y = 23.2 |
 | vss | Metal1 | left end of the VSS rail, y = 0 |
 
 `out` and `fb` are both on the right edge, where the channel ties them.
@@ -206,16 +208,16 @@ The device sizes are named at the top of the script, with `w` summed over finger
 
 ### Sign-off
 
-`signoff run signoff/csa.toml -j 2` runs the kit's KLayout DRC deck, LVS, the extraction and the row `csa_gain` on the extracted CSA, with the bias block simulated from its schematic. DRC finds no error, LVS matches, and the run reports 673.6 um2 of area (`csa.area_um2`) and 51.5 fF of wiring capacitance (`csa.wiring_fF`). The run ends SIGNOFF OPEN: `csa_gain` is met at every corner, but signoff holds a row to the schematic while any block of its bench has no layout, and the bias block has none yet. That item is on the pending list.
+`signoff run signoff/csa.toml -j 2` runs the kit's KLayout DRC deck, LVS, the extraction, the planted layout fault and the row `csa_gain` on the extracted CSA, with the bias block simulated from its schematic. DRC finds no error, LVS matches, the fault (Cf's top plate left unconnected) is caught by LVS, and the run reports 698.0 um2 of area (`csa.area_um2`) and 46.8 fF of wiring capacitance (`csa.wiring_fF`). The run ends SIGNOFF PASS.
 
 The bench `benches/csa_gain.sp` connects the CSA and its bias block as in the channel, with both loops closed, 460 fF and 1 pA on DET, and the shaper's input resistor and capacitor as the follower's load. A 10 ns current pulse pulls 1640 e (0.263 fC) out of DET. The step at `out` is read between a line through the rest level and a line through Mf's return, both taken to the middle of the pulse, and divided by the charge. The row's window is 170 to 230 mV/fC.
 
 | Corner | Extracted CSA | Schematic CSA |
 |---|---|---|
-| tt | 187.2 mV/fC | 197.1 mV/fC |
-| slow_cold | 172.9 mV/fC | 181.3 mV/fC |
-| fast_hot | 200.4 mV/fC | 212.0 mV/fC |
+| tt | 186.7 mV/fC | 197.1 mV/fC |
+| slow_cold | 172.1 mV/fC | 181.3 mV/fC |
+| fast_hot | 198.7 mV/fC | 212.0 mV/fC |
 
-The extracted figures come from the sign-off run above, and the schematic figures from `signoff sim signoff/csa.toml csa_gain --schematic` at each corner. slow_cold has the least margin, because the wcs MIM corner raises Cf by 10% on top of the extracted 0.26 fF.
+The extracted figures come from the sign-off run above, and the schematic figures from `signoff sim signoff/csa.toml csa_gain --schematic` at each corner. slow_cold has the least margin, because the wcs MIM corner raises Cf by 10% on top of the extracted 0.27 fF.
 
 The planted fault `feedback_plate_open` (`tests/faults/feedback_plate_open.patch`) starts Cf's TopMetal1 strap one space to the right of its top plate, and the run's fault check confirms that LVS catches it.

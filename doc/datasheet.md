@@ -15,11 +15,11 @@ kosa-pulse is one photon-counting pixel channel, delivered as a hard macro on IH
 
 Every figure in this datasheet names its source and the run that made it.
 
-- Schematic: the xschem leaves of the front end (CSA, shaper, latch, test buffer, bias) with the kit's estimated wire loads, simulated in ngspice.
-- Extracted layout: the core (discriminator and trim DAC), drawn by `layout/core.tcl` and extracted by Magic with its capacitance. Every whole-channel figure simulates this netlist inside the schematic front end.
+- Extracted layout: the CSA, the shaper and the core (discriminator and trim DAC), drawn by `layout/csa.tcl`, `layout/shaper.tcl` and `layout/core.tcl` and extracted by Magic with their capacitance. Every whole-channel figure simulates these three netlists.
+- Schematic: the xschem leaves that are not drawn yet (latch, test buffer, bias block), simulated in ngspice, with the kit's estimated wire loads between blocks.
 - Model: the Python model in `kosa_pulse/model.py`, whose parameters come from block simulations at the same corner.
 
-Unless a row says otherwise, the run is the channel sign-off run, `signoff run signoff/channel.toml`, which continuous integration repeats on every change. The corners are tt (1.2 V, 27 C), slow_cold (ss transistors, wcs passives, 1.08 V, 0 C) and fast_hot (ff transistors, bcs passives, 1.32 V, 70 C). To repeat one figure, run one bench at one corner, for example `signoff sim signoff/channel.toml noise --corner tt`.
+Unless a row says otherwise, the run is the channel sign-off run, `signoff run signoff/channel.toml`, which continuous integration repeats on every change; the figures below are from its run of 23 December 2026. The corners are tt (1.2 V, 27 C), slow_cold (ss transistors, wcs passives, 1.08 V, 0 C) and fast_hot (ff transistors, bcs passives, 1.32 V, 70 C). To repeat one figure, run one bench at one corner, for example `signoff sim signoff/channel.toml noise --corner tt`.
 
 ## Pins
 
@@ -53,22 +53,22 @@ In a pixel, TRIM, PD and CLR come from `kosa_count` (section Counter logic), and
 
 | Figure | Limit | tt | Range over corners | Source | Bench |
 |---|---|---|---|---|---|
-| ENC at 460 fF (.noise estimate) | at most 100 e rms, stretch 60 | 45.8 e at 27 C | 40.4 to 54.7 e over 0, 27 and 70 C | schematic front end, extracted core | `noise` |
-| Charge sensitivity at `sh` | 400 to 600 mV/fC | 495 mV/fC | 455 to 523 mV/fC | schematic front end, extracted core | `gain` |
-| Integral nonlinearity, 330 to 3300 e | at most 3% | 0.05% | tt only | schematic front end, extracted core | `linearity` |
-| 1640 e at a 600 e threshold sets HIT | hit | 1 | 1 at every corner | schematic front end, extracted core | `fe55` |
-| False hits in 20 us, 20 mV square wave at 5 MHz on VDD, codes 0, 16 and 31 | none | 0 | 0 at every corner | schematic front end, extracted core | `ripple` |
-| Power from VDD and IBIAS, quiet channel | at most 100 uW | 66.9 uW | tt only | schematic front end, extracted core | `power` |
-| Time walk, 1000 to 3300 e | at most 300 ns (stretch) | 220 ns | 202 to 256 ns | schematic front end, extracted core | `walk` |
-| INJ sensitivity against a DET pulse | within 5% | 0.01% | -0.17 to 0.05% | schematic front end, extracted core | `gain` |
-| Cinj, from the INJ step's charge | 5 fF nominal | 4.98 fF | 4.51 to 5.45 fF | schematic | `gain` |
-| Phase margin of the CSA, shaper, test buffer and `vfb` replica loops | at least 45 deg | 65.5, 91.5, 77.8, 78.3 deg | at least 63.8, 87.3, 77.2, 78.3 deg | schematic front end, extracted core | `csa_loop`, `shaper_loop`, `tbuf_loop`, `replica_loop` |
+| ENC at 460 fF (.noise estimate) | at most 100 e rms, stretch 60 | 41.5 e at 27 C | 37.1 to 46.9 e over 0, 27 and 70 C | extracted CSA, shaper and core; bias, latch, test buffer schematic | `noise` |
+| Charge sensitivity at `sh` | 400 to 600 mV/fC | 458 mV/fC | 423 to 487 mV/fC | extracted CSA, shaper and core; bias, latch, test buffer schematic | `gain` |
+| Integral nonlinearity, 330 to 3300 e | at most 3% | 0.064% | tt only | extracted CSA, shaper and core; bias, latch, test buffer schematic | `linearity` |
+| 1640 e at a 600 e threshold sets HIT | hit | 1 | 1 at every corner | extracted CSA, shaper and core; bias, latch, test buffer schematic | `fe55` |
+| False hits in 20 us, 20 mV square wave at 5 MHz on VDD, codes 0, 16 and 31 | none | 0 | 0 at every corner | extracted CSA, shaper and core; bias, latch, test buffer schematic | `ripple` |
+| Power from VDD and IBIAS, quiet channel | at most 100 uW | 77.5 uW | tt only | extracted CSA, shaper and core; bias, latch, test buffer schematic | `power` |
+| Time walk, 1000 to 3300 e | at most 300 ns (stretch) | 226 ns | 213 to 265 ns | extracted CSA, shaper and core; bias, latch, test buffer schematic | `walk` |
+| INJ sensitivity against a DET pulse | within 5% | -0.01% | -0.55 to -0.01% | extracted CSA, shaper and core; bias, latch, test buffer schematic | `gain` |
+| Cinj, from the INJ step's charge | 5 fF nominal | 5.28 fF | 4.82 to 5.78 fF | extracted CSA, shaper and core; bias, latch, test buffer schematic; 0.30 fF of it is wiring between DET and INJ | `gain` |
+| Phase margin of the CSA, shaper, test buffer and `vfb` replica loops | at least 45 deg | 67.6, 95.4, 77.8, 59.9 deg | at least 65.9, 89.0, 77.2, 59.9 deg | extracted CSA, shaper and core; bias, latch, test buffer schematic | `csa_loop`, `shaper_loop`, `tbuf_loop`, `replica_loop` |
 
 ![Pulse at sh for 330, 1640 and 3300 e at the three corners](plots/pulse_sh.png)
 
 ![ENC over temperature at the three corners](plots/enc_temperature.png)
 
-The plots are made by `make plots` (`kosa_pulse/plots.py`) from `signoff sim` runs of the `linearity` and `noise` benches, with the front end from its schematic and the core from its extracted layout.
+The plots are made by `make plots` (`kosa_pulse/plots.py`) from `signoff sim` runs of the `linearity` and `noise` benches. The committed plots were made with the front end on its schematic and the core extracted, before the CSA and the shaper were drawn, and have not been remade since.
 
 The model (`kosa_pulse/model.py`) takes its parameters from block simulations at each corner and predicts the sensitivity at 330, 1640 and 3300 e. Its largest error against the whole channel on transistors is 1.12% at tt, 0.94% at slow_cold and 1.94% at fast_hot (limit 5%, bench `model` in the channel sign-off run). The model's baseline shift 10 us after 3300 e is 89.3, 88.2 and 94.0 e at the three corners, against 87.8 to 95.2 e on transistors (section Rate behaviour). The parameters and equations are in the design note *Channel model and trim procedure*.
 
@@ -78,7 +78,7 @@ Each channel's threshold differs from the global VTH by its own offset, mostly t
 
 | Figure | Before trim | After trim | Source | Run |
 |---|---|---|---|---|
-| Dispersion, 16 mismatch samples at tt, DC trip points | 26.3 e rms | 4.7 e rms (limit 20) | schematic front end with mismatch, extracted core with mismatch | `trim` in the channel sign-off run |
+| Dispersion, 16 mismatch samples at tt, DC trip points | 40.7 e rms | 6.1 e rms (limit 20) | extracted CSA, shaper and core; bias, latch, test buffer schematic, mismatch in every device | `trim` in the channel sign-off run |
 | Dispersion, 1000 channels, fitted 50% points of s-curves through Cinj | 26.1 e rms | 6.0 e rms | model at tt, offsets drawn with the spread that `trim` measured | `make trim-model` (`python3 -m kosa_pulse.trim_model`, seed 1) |
 
 On the model the codes picked are 11 to 21. The model's channels have ideal DAC units, and the transistor figure rests on 16 samples, so the two figures after trim agree only roughly.
@@ -107,12 +107,12 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 
 | Figure | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|
-| CSA output within 3 mV of its final level after PD falls (limit 50 us) | 30.6 us | 29.4 us | 20.0 us | schematic (CSA and bias) | `csa_wake` |
-| Supply current of CSA and bias, on | 42.8 uA | 40.9 uA | 43.2 uA | schematic (CSA and bias) | `csa_wake` |
-| Supply current in power-down | 2.0 uA | 2.0 uA | 2.0 uA | schematic (CSA and bias) | `csa_wake` |
-| 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | schematic front end, extracted core | `wake` |
+| CSA output within 3 mV of its final level after PD falls (limit 50 us) | 33.8 us | 44.8 us | 31.5 us | extracted CSA, schematic bias block | `csa_wake` |
+| Supply current of CSA and bias, on | 51.6 uA | 48.4 uA | 53.3 uA | extracted CSA, schematic bias block | `csa_wake` |
+| Supply current in power-down | 2.0 uA | 2.0 uA | 2.0 uA | extracted CSA, schematic bias block | `csa_wake` |
+| 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | extracted CSA, shaper and core; bias, latch, test buffer schematic | `wake` |
 
-At ff, 70 C and 1.08 V with bcs passives the CSA settles in 50.6 us (`make crossings`, schematic), just over the 50 us that the counter's hold covers.
+At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 52.7 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
 
 ## Rate behaviour
 
@@ -120,10 +120,10 @@ After each photon the reset transistor returns the CSA output at a constant curr
 
 | Figure | Limit | tt | Range over corners | Source | Bench |
 |---|---|---|---|---|---|
-| Second pulse sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 at every corner | schematic front end, extracted core | `twopulse` |
-| Baseline shift 10 us after 3300 e, worst code | at most 200 e | 89.7 e | 87.8 to 95.2 e | schematic front end, extracted core | `twopulse` |
-| `vfb` excursion after 3300 e, peak to peak | at most 2 mV | 0.16 mV | 0.04 to 0.16 mV | schematic front end, extracted core | `twopulse` |
-| Reset transistor's forward current | at most 14 pA | 9.75 pA | 7.85 to 13.26 pA over 0, 27 and 70 C | schematic (CSA and bias) | `csa_op` |
+| Second pulse sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 at every corner | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
+| Baseline shift 10 us after 3300 e, worst code | at most 200 e | 101.6 e | 63.3 to 101.6 e | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
+| `vfb` excursion after 3300 e, peak to peak | at most 2 mV | 0.19 mV | 0.06 to 0.19 mV | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
+| Reset transistor's forward current | at most 14 pA | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 4.73 to 13.99 pA over 95 of 96 mismatch samples at slow_cold and fast_hot | extracted CSA, schematic bias block | `csa_op` |
 
 ## Baseline and temperature
 
@@ -162,7 +162,7 @@ Because reset leaves PD at 1, you power the channel up by shifting in PD = 0 wit
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| One 3300 e photon after a VDD ramp and reset release gives exactly one count, counter acting through `d_cosim` | 1 | 1 at tt, slow_cold and fast_hot | schematic front end, extracted core, RTL in Icarus | `count` |
+| One 3300 e photon after a VDD ramp and reset release gives exactly one count, counter acting through `d_cosim` | 1 | 1 at tt, slow_cold and fast_hot | extracted CSA, shaper and core; bias, latch, test buffer schematic, RTL in Icarus | `count` |
 | Mismatches of the self-checking testbench against its model, RTL and gates | 0 | 0 | RTL and gate netlist in Icarus | `logic` |
 | Outputs unknown after reset | 0 | 0 | RTL and gate netlist in Icarus | `logic_reset` |
 | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 9.635 ns | routed layout, OpenRCX parasitics | `flow` |

@@ -42,35 +42,37 @@ The bench `model` (`python3 benches/model_bench.py`, run by `signoff run signoff
 | `core` | core and bias block, `sh` held at the shaper's rest | rising DC trips at codes 0, 16 and 31, then a 6 mV ramp of VTH over 300 us for the release at code 16 | LSB, offset of code 16 against `sh`, hysteresis |
 | `channel` | the whole channel as every bench runs it | one pulse of 330, 1640 and 3300 e out of DET, each in its own transient | the channel's peaks, which the fits never see |
 
-Only the net return current I_F - I_leak - I_G shapes the CSA's waveform, so the bench fits that and adds the gate current of the operating point and the 1 pA of leakage to give I_F. This is the forward current that Mf carries during the return, not that of the copy of Mf with its drain at VDD in `csa_op`, which reads about 12% higher at tt.
+The CSA's ports give the rest of the return law. At rest Mf carries the leakage and the input current, I_F (1 - exp(-V/U_T)) = I_leak + I_G, so the drop V from `det` to `out` at the operating point ties them to the net return current: I_leak + I_G = (I_F - I_leak - I_G) (exp(V/U_T) - 1). The bench fits Cf, tau_r and the net current to both pulses with that tie, which gives I_F and I_G; no device inside the CSA is probed, as the extracted CSA's devices have no names. I_G here is all the current that DET draws besides the detector's leakage: the input device's gate current and the junctions at DET. This is the forward current that Mf carries during the return, not that of the copy of Mf with its drain at VDD in `csa_op`, which reads about 12% higher at tt.
 
-The parameters below were printed by `signoff sim signoff/channel.toml model --corner CORNER` on the front end's schematic with the core's extracted layout.
+The CSA deck runs at a relative tolerance of 1e-5. At 1e-4 Newton accepts about 27 uV of error at DET, and on the extracted CSA that stalled the return of the 330 e pulse 8 mV above rest at tt: the fit's residual was 17% of the step and the fitted net current 1.0 pA (`signoff sim signoff/channel.toml model --corner tt`). At 1e-5 the residual is 2.4% and the model meets the channel within 0.73% at tt (the same command).
+
+The parameters below were printed by the bench `model` in the channel sign-off run of 23 December 2026 (one corner: `signoff sim signoff/channel.toml model --corner CORNER`), on the extracted CSA, shaper and core, with the bias block, the latch and the test buffer on their schematics.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Cf, from the charge gain (fF) | 5.059 | 5.515 | 4.767 |
-| Rise tau_r (ns) | 33.2 | 29.3 | 49.3 |
-| I_F (pA) | 8.68 | 7.01 | 11.42 |
-| I_G (pA) | 1.01 | 0.52 | 1.80 |
-| Net return current (pA) | 6.67 | 5.49 | 8.62 |
-| Follower gain a_sf | 0.991 | 0.982 | 0.992 |
+| Cf, from the charge gain (fF) | 5.338 | 5.793 | 5.039 |
+| Rise tau_r (ns) | 36.5 | 31.6 | 52.2 |
+| I_F (pA) | 9.74 | 5.50 | 11.69 |
+| I_G, from Mf's rest drop (pA) | 1.21 | 0.57 | 3.17 |
+| Net return current (pA) | 7.54 | 3.94 | 7.51 |
+| Follower gain a_sf | 0.992 | 0.982 | 0.992 |
 | Follower output resistance R_o (kohm) | 22.6 | 22.6 | 23.6 |
-| Rs (kohm) | 193.6 | 212.2 | 175.7 |
-| C1 (pF) | 3.605 | 3.961 | 3.249 |
-| Rf (Mohm) | 1.556 | 1.705 | 1.411 |
-| C2 (pF) | 0.515 | 0.563 | 0.466 |
-| Shaper gain C1 / C2 | 7.01 | 7.03 | 6.97 |
-| tau1 = (Rs + R_o) C1 (ns) | 780 | 930 | 647 |
-| tau2 = Rf C2 (ns) | 801 | 960 | 658 |
-| OTA unity-gain frequency (MHz) | 14.1 | 11.8 | 16.6 |
-| C_vm (pF) | 0.59 | 0.43 | 0.82 |
-| Series white noise sqrt(W) at `out` (nV/rtHz) | 866 | 744 | 981 |
-| Series 1/f noise sqrt(F) at `out` (uV) | 533 | 414 | 738 |
-| LSB (e) | 19.4 | 19.5 | 21.8 |
-| Offset of code 16 against `sh` (e) | 16.1 | 11.9 | 25.1 |
-| Hysteresis (e) | 22.7 | 29.8 | 24.0 |
+| Rs (kohm) | 217.0 | 238.1 | 196.4 |
+| C1 (pF) | 3.615 | 3.967 | 3.263 |
+| Rf (Mohm) | 1.522 | 1.669 | 1.378 |
+| C2 (pF) | 0.470 | 0.517 | 0.423 |
+| Shaper gain C1 / C2 | 7.70 | 7.67 | 7.72 |
+| tau1 = (Rs + R_o) C1 (ns) | 866 | 1034 | 718 |
+| tau2 = Rf C2 (ns) | 715 | 863 | 583 |
+| OTA unity-gain frequency (MHz) | 9.7 | 8.2 | 11.4 |
+| C_vm (pF) | 0.35 | 0.22 | 0.53 |
+| Series white noise sqrt(W) at `out` (nV/rtHz) | 822 | 684 | 989 |
+| Series 1/f noise sqrt(F) at `out` (uV) | 404 | 348 | 492 |
+| LSB (e) | 21.1 | 21.1 | 23.5 |
+| Offset of code 16 against `sh` (e) | 17.4 | 12.9 | 27.0 |
+| Hysteresis (e) | 24.6 | 32.2 | 25.9 |
 
-The fit of the return law leaves 2.5% of the step as residual at every corner, most of it in the first 100 ns, where the CSA rings by about 8% against the model's first-order rise. The shaper's fit leaves 0.4 to 0.9% on the log of its transfer. The tt column is typed into `model.TYPICAL`, which the trim procedure uses.
+The fit of the return law leaves 2.35 to 2.36% of the step as residual, most of it in the first 100 ns, where the CSA rings against the model's first-order rise. The shaper's fit leaves 0.27 to 0.60% on the log of its transfer. The model meets the channel's sensitivity within 0.52 to 1.01% (`model_agreement`). `model.TYPICAL`, which the trim procedure uses, still holds the tt column of an earlier run on the front end's schematic (Cf 5.059 fF, I_F 8.68 pA, LSB 19.4 e); it has not been retyped from this run.
 
 ## Agreement with the channel
 
