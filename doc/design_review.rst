@@ -333,7 +333,7 @@ of 1640 e photons at several rates). Five cases came out of it.
      - the boost of the replica drain ends before hold, the source filter's
        bypass and the tie of ``vfb`` follow it (CSA document, Power-down
        and wake-up)
-     - ``csa_wake`` at ff, 70 C, 1.08 V, bcs: 38.8 us; at ss, 0 C, 1.08 V, bcs the drawn CSA takes 52.7 us, on ``signoff/pending`` (row ``crossings``)
+     - ``csa_wake`` at ff, 70 C, 1.08 V, bcs: 39.0 us; at ss, 0 C, 1.08 V, bcs the drawn CSA takes 53.0 us, on ``signoff/pending`` (row ``crossings``)
    * - F3
      - ``twopulse`` and ``csa_wake`` reached their operating point only
        through ngspice's transient fallback.
@@ -362,9 +362,12 @@ of 1640 e photons at several rates). Five cases came out of it.
        the replica gate once settled, the reference mirrors have four times
        their area and the replica input three M1 fingers; Mfr centres I_F
        at 11.2 pA at fast_hot and 70 C
-     - rows ``mf_forward_mismatch`` (met: 4.46 to 13.23 pA) and
-       ``mf_margin_mismatch`` (missed: 2.39 at fast_hot and 70 C, pending
-       with its three attempts); sigma of I_F 7.5 to 11.5% of the mean
+     - rows ``mf_forward_mismatch`` (4.73 to 13.99 pA over 95 samples;
+       one sample refused for the transient fallback, pending) and
+       ``mf_margin_mismatch`` (missed: 2.46 at fast_hot and 70 C, pending
+       with its three attempts); sigma of I_F 8.2 to 19.0% of the mean,
+       over the 10% aimed at at fast_hot and 0 and 27 C (channel sign-off
+       run of 23 December 2026)
    * - F5
      - Above about 37 kcps of 1640 e the CSA output climbs to the top of its
        range, and the counter's 8 us clear is a dead time of its own.

@@ -71,7 +71,7 @@ The figures below are from `benches/csa_op.sp` (amplifier and bias block togethe
 
 Over 0, 27 and 70 C at the three corners, I_F runs from 5.49 pA (slow_cold, 0 C) to 11.16 pA (fast_hot, 70 C), and the margin from 2.80 (fast_hot, 70 C) to 5.92. At fast_hot and 70 C the CSA carries 3.98 pA at rest: 1 pA of leakage and about 2.7 pA of gate current of the input device, mostly its gate-source overlap (six 0.45 pA fingers, one-off operating point of that run's deck with device probes), and its margin misses the row of three.
 
-With 16 mismatch samples (the same bench and run) the sigma of I_F is 9.8%, 9.0% and 8.0% of the mean at fast_hot and 0, 27 and 70 C, and 11.5%, 8.4% and 7.5% at slow_cold; the samples' I_F runs from 4.46 pA (slow_cold, 0 C) to 13.23 pA (fast_hot, 0 C), within the 14 pA row. The margin falls to 2.84 at slow_cold and 0 C and to 2.39 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). What remains of the sigma is the Vt mismatch of M1 against the replica input and of Mf itself, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
+With 16 mismatch samples (the same bench, channel sign-off run of 23 December 2026) the sigma of I_F is 19.0%, 15.6% and 9.2% of the mean at fast_hot and 0, 27 and 70 C, and 10.2%, 9.6% and 8.2% at slow_cold; only fast_hot at 70 C and slow_cold at 27 and 70 C meet the 10% aimed at. The samples' I_F runs from 4.73 pA (slow_cold, 0 C) to 13.99 pA (fast_hot, 0 C), within the 14 pA row by 0.01 pA. One sample at slow_cold and 0 C is refused, because its operating point went through ngspice's transient fallback (pending). The margin falls to 3.01 at slow_cold and 0 C and to 2.46 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). An earlier run of the same bench, before the DET strap moved away from Mf's gates, gave 7.5 to 11.5%; that run is not repeated here. What remains of the sigma is the Vt mismatch of M1 against the replica input and of Mf itself, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
 
 ## Bias block
 
@@ -111,42 +111,42 @@ The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1
 
 | Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
 |---|---|---|---|
-| tt | 36.2 us | 51.6 uA | 2.0 uA |
-| slow_cold | 44.5 us | 48.4 uA | 2.0 uA |
-| fast_hot | 33.4 us | 53.3 uA | 2.0 uA |
+| tt | 33.8 us | 51.6 uA | 2.0 uA |
+| slow_cold | 44.8 us | 48.4 uA | 2.0 uA |
+| fast_hot | 31.5 us | 53.3 uA | 2.0 uA |
 
-These come from `csa_wake` with the CSA extracted and the bias block on its schematic: tt and fast_hot from a channel sign-off run made before the DET strap was moved away from Mf's gates, slow_cold from `signoff sim signoff/channel.toml csa_wake --corner slow_cold` after it; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
+These come from `csa_wake` in the channel sign-off run of 23 December 2026, with the CSA extracted and the bias block on its schematic; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
 
-The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, one-off runs of `signoff sim benches/crossings.toml csa_wake` gave 38.8 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us) and 52.7 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list; the other two crossings were not rerun with the drawn CSA.
+The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, `make crossings` of 23 December 2026 on the drawn CSA gave 39.0 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us), 53.0 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list, and 44.8 us and 28.9 us at the other two crossings (note on the crossings of the ranges).
 
 ## Noise of the channel
 
-The ENC below is the `noise` bench on the whole channel at tt, with the real bias block, from the channel sign-off run (`signoff run signoff/channel.toml`; one bench at a time: `signoff sim signoff/channel.toml noise --corner tt`). The front end is simulated from its schematic and the core from its extracted layout. It is a .noise estimate: the output noise at `sh`, integrated from 1 Hz to 100 MHz, is divided by the peak that the same run gives for 1640 e. The bench groups the device terms by block and adds them in quadrature, and the terms add up to the total.
+The term table below comes from `make noise-terms`, which runs the `noise` bench on the whole channel with every leaf on its schematic (`signoff sim signoff/channel.toml noise --schematic --corner tt,slow_cold,fast_hot`, run of 23 December 2026), because on the extracted CSA the noise post can no longer name M1, M2 and Mf apart. It is a .noise estimate: the output noise at `sh`, integrated from 1 Hz to 100 MHz, is divided by the peak that the same run gives for 1640 e. The post groups the device terms by block and adds them in quadrature, and the terms add up to the total. The columns are tt at 0, 27 and 70 C.
 
 | Term | Devices | Budget of the plan | 0 C | 27 C | 70 C |
 |---|---|---|---|---|---|
-| Input device, white | M1 channel noise | 20 e | 12.8 e | 13.8 e | 15.3 e |
-| Input device, 1/f | M1 flicker | 28 e | 18.9 e | 20.4 e | 22.7 e |
-| Input device, gate current | M1 gate shot noise | 4 e | 8.7 e | 9.3 e | 10.2 e |
-| Current source | M2 | 9 e | 24.5 e | 27.0 e | 31.1 e |
-| Reset | Mf | 14 e | 11.3 e | 11.6 e | 12.2 e |
-| Rest of the CSA | cascodes, output sink, follower | | 13.7 e | 15.5 e | 18.4 e |
-| Bias block | mirrors, pseudo-resistor, `vfb` replica | 3 e | 14.9 e | 15.8 e | 17.6 e |
-| Shaper | OTA and rppd resistors | 2 e | 6.1 e | 6.2 e | 6.4 e |
+| Input device, white | M1 channel noise | 20 e | 12.5 e | 13.6 e | 15.1 e |
+| Input device, 1/f | M1 flicker | 28 e | 18.8 e | 20.2 e | 22.4 e |
+| Input device, gate current | M1 gate shot noise | 4 e | 8.6 e | 9.2 e | 10.1 e |
+| Current source | M2 | 9 e | 15.0 e | 16.6 e | 19.0 e |
+| Reset | Mf | 14 e | 12.0 e | 12.3 e | 12.7 e |
+| Rest of the CSA | cascodes, output sink, follower |  | 13.3 e | 15.1 e | 17.9 e |
+| Bias block | mirrors, pseudo-resistor, `vfb` replica | 3 e | 14.8 e | 15.8 e | 17.8 e |
+| Shaper | OTA and rppd resistors | 2 e | 8.3 e | 8.2 e | 8.2 e |
 | Leakage | 1 pA shot noise | 3 e | 3.0 e | 3.0 e | 3.0 e |
-| Other blocks | core, test buffer, latch | | 0.6 e | 0.6 e | 0.7 e |
-| Total | | 40 e | 42.2 e | 45.8 e | 51.6 e |
+| Other blocks | core, test buffer, latch |  | 1.2 e | 1.2 e | 1.2 e |
+| Total |  | 40 e | 37.8 e | 40.7 e | 45.5 e |
 
-The current source M2 is the largest term, because it was made short to keep its gate leakage small (note on the source's gate leakage), and its gm is close to a quarter of the input device's. The bias block's share comes mainly from the pseudo-resistor and the diodes behind `vpsrc`. The total meets the specification's 100 e and the 60 e stretch row at every corner and temperature run, from 40.4 e (slow_cold, 0 C) to 54.7 e (fast_hot, 70 C).
+M2 is now 9 um / 2 um in two fingers, and its term fell from 27.0 e to 16.6 e at 27 C; the source filter behind `vpsrc` was rebuilt (note on the source filter's noise), and the bias block's term is 15.8 e against 15.8 e before, so that change did not lower it. The total at 27 C is 40.7 e on the schematic against the 38 e aimed at (45.8 e before these changes). The input device's 1/f noise is now the largest term, then M2 and the bias block. Over the three corners and temperatures the schematic total runs from 36.4 e (slow_cold, 0 C) to 46.2 e (fast_hot, 70 C). On the extracted CSA, shaper and core the channel sign-off run gives 41.5 e at tt and 27 C and 37.1 to 46.9 e over the corners and temperatures, within the specification's 100 e and the 60 e stretch row.
 
 ## Known limitations
 
 - The open-loop gain at rest is lowest at fast_hot, because the output rests near 0.2 V and the load cascode is at the edge of saturation; it rises as the output moves up with a signal. The loop bench `csa_loop` gives the phase margin in the channel (README, results).
-- The two followers of the replica are small (0.15 um / 4 um) and their mismatch, about 7 mV, moves I_F by about 20% per sigma. The margin rows are met at every corner, but a channel at the edge of that spread sits nearer the 14 pA limit or the margin of three.
-- At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles 52.7 us after PD against the project's 50 us (`make crossings`): the ramp of `vfb` at wake-up injects charge into DET through Mf's overlap and its wiring, and Mf returns it slowly near rest. A 44 um x 44 um `vfb` capacitor meets that crossing but takes ff at 1.32 V with wcs passives to 65 us. It is on the pending list.
+- With 16 mismatch samples on the extracted CSA (channel sign-off run), the sigma of I_F is 8.2 to 10.2% of its mean at slow_cold and 9.2% at fast_hot and 70 C, but 15.6% at fast_hot and 27 C and 19.0% at fast_hot and 0 C, over the 10% aimed at; the largest sample is 13.99 pA against the 14 pA row.
+- At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles 53.0 us after PD against the project's 50 us (`make crossings`): the ramp of `vfb` at wake-up injects charge into DET through Mf's overlap and its wiring, and Mf returns it slowly near rest. A 44 um x 44 um `vfb` capacitor meets that crossing but takes ff at 1.32 V with wcs passives to 65 us. It is on the pending list.
 - At fast_hot and 70 C the margin of I_F over leakage plus the input current is 2.80, under the project's 3, because the input device's gate current there is about 3 pA and I_F is held under its 14 pA row; three attempts are recorded (notes under `doc/notes/reset-margin/`), and the rows are on the pending list.
 - In `csa_op`, one of 96 mismatch samples (slow_cold, 0 C) reaches its operating point only through ngspice's transient fallback; the bench refuses that run, and the case is on the pending list (note on the extracted CSA's return tolerance).
-- The transconductance of M2 is about a quarter of that of M1, above the target of one fifth, so M2 is the largest noise term.
+- M2 and the bias block behind `vpsrc` are still the second and third noise terms (16.6 e and 15.8 e at tt and 27 C, schematic), and the ENC at tt is 40.7 e on the schematic against the 38 e aimed at.
 
 ## Layout
 
@@ -158,7 +158,7 @@ The CSA is drawn as one cell, `csa`, by the Magic script `layout/csa.tcl`. Every
 
 From the bottom up the cell holds the VSS rail, Mf, the two capacitors with the DET wire along their top edge, the NMOS row, a routing channel and the PMOS row under the VDD rail.
 
-Mf is drawn as three single-finger devices of 0.15 um / 10 um stacked above the VSS rail, sources on the left and drains on the right, and LVS merges them into the schematic's three-finger device of 0.45 um / 10 um. Each gate's contact covers only the middle of its length (`polycov 20` in the kit's generator), and the `vfb` strap that joins the three gates runs at the gates' middle, so that it stands away from the drain strap. The DET strap that joins the sources stands 1.2 um left of them, clear of the gate heads: the gate heads' coupling to DET injects charge into the input while `vfb` ramps down at wake-up (note on the wake at the crossings). Cinj and Cf sit on one Metal5 bottom plate 1.2 um above the Mf stack, their TopMetal1 top plates one TopMetal1 space apart. Cinj's top plate runs down to the bottom edge. Cf's runs along the cell to a via stack on the Mf drains and on to the `fb` port.
+Mf is drawn as three single-finger devices of 0.15 um / 10 um stacked above the VSS rail, sources on the left and drains on the right, and LVS merges them into the schematic's three-finger device of 0.45 um / 10 um. Each gate's contact covers only the middle of its length (`polycov 20` in the kit's generator), and the `vfb` strap that joins the three gates runs at the gates' middle, so that it stands away from the drain strap. The DET strap that joins the sources stands 1.2 um left of them, clear of the gate heads: the gate heads' coupling to DET injects charge into the input while `vfb` ramps down at wake-up (note on the crossings of the ranges). Cinj and Cf sit on one Metal5 bottom plate 1.2 um above the Mf stack, their TopMetal1 top plates one TopMetal1 space apart. Cinj's top plate runs down to the bottom edge. Cf's runs along the cell to a via stack on the Mf drains and on to the `fb` port.
 
 The NMOS row holds M1 in its ring at the left, M4, and the sink. M5a to M5d are one four-finger strip with a common gate, whose inner diffusions are the nodes between the units. The PMOS row holds M2 above M1, M3 above M4 and M7a with M7b as one two-finger strip, all in one n-well on VDD, and M6 in its own n-well 1.8 um further right, tied to `sfo` by a tap above it. The channel between the rows carries `fold` and `out` on Metal3, and `vcasp` and `vbp` on one Metal3 track that is split between the left and right edges.
 

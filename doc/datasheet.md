@@ -74,18 +74,18 @@ The model (`kosa_pulse/model.py`) takes its parameters from block simulations at
 
 ## Threshold dispersion and trim
 
-Each channel's threshold differs from the global VTH by its own offset, mostly that of the shaper's baseline and of the discriminator. The trim DAC shifts the threshold by about 19 to 20 e per code at tt, and code 16 is the centre.
+Each channel's threshold differs from the global VTH by its own offset, mostly that of the shaper's baseline and of the discriminator. The trim DAC shifts the threshold by about 20 to 22 e per code at tt (channel sign-off run), and code 16 is the centre.
 
 | Figure | Before trim | After trim | Source | Run |
 |---|---|---|---|---|
 | Dispersion, 16 mismatch samples at tt, DC trip points | 40.7 e rms | 6.1 e rms (limit 20) | extracted CSA, shaper and core; bias, latch, test buffer schematic, mismatch in every device | `trim` in the channel sign-off run |
-| Dispersion, 1000 channels, fitted 50% points of s-curves through Cinj | 26.1 e rms | 6.0 e rms | model at tt, offsets drawn with the spread that `trim` measured | `make trim-model` (`python3 -m kosa_pulse.trim_model`, seed 1) |
+| Dispersion, 1000 channels, fitted 50% points of s-curves through Cinj | 26.1 e rms | 6.0 e rms | model at tt, offsets drawn with the 26.3 e rms that an earlier `trim` run measured with the front end on its schematic | `make trim-model` (`python3 -m kosa_pulse.trim_model`, seed 1) |
 
 On the model the codes picked are 11 to 21. The model's channels have ideal DAC units, and the transistor figure rests on 16 samples, so the two figures after trim agree only roughly.
 
 ![S-curves and thresholds before and after trim on the model](plots/trim_model.png)
 
-The codes picked on transistors are 12 to 17, so the DAC keeps at least 12 codes of range at each end. The largest threshold step between adjacent codes of the drawn core is 2.31 mV over 16 mismatch samples (limit 4.4 mV, `core_dc` in `signoff run signoff/core.toml`, extracted layout), and the LSB is 1.58 mV at tt, 1.47 mV at slow_cold and 1.87 mV at fast_hot (`signoff sim signoff/core.toml core_dc --samples 0`, extracted layout).
+The codes picked on transistors are 8 to 16, so the DAC keeps at least 8 codes of range at each end. The search simulates codes 0, 16 and 31 and the five codes about the one nearest 600 e in each sample, which for a monotonic DAC gives the code that the trim procedure picks from all 32 (note on the trim search on the extracted front end). The largest threshold step between adjacent codes of the drawn core is 2.31 mV over 16 mismatch samples (limit 4.4 mV, `core_dc` in `signoff run signoff/core.toml`, extracted layout), and the LSB is 1.58 mV at tt, 1.47 mV at slow_cold and 1.87 mV at fast_hot (`signoff sim signoff/core.toml core_dc --samples 0`, extracted layout).
 
 ## Production trim
 
@@ -112,7 +112,7 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 | Supply current in power-down | 2.0 uA | 2.0 uA | 2.0 uA | extracted CSA, schematic bias block | `csa_wake` |
 | 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | extracted CSA, shaper and core; bias, latch, test buffer schematic | `wake` |
 
-At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 52.7 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
+At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 53.0 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
 
 ## Rate behaviour
 
@@ -173,15 +173,21 @@ Because reset leaves PD at 1, you power the channel up by shifting in PD = 0 wit
 
 | Part | Area | Source |
 |---|---|---|
-| Core (discriminator and trim DAC) | 3491 um2 | drawn layout, `signoff run signoff/core.toml` |
-| Front end (CSA, shaper, latch, test buffer, bias) | about 11,900 um2, estimate | device areas of the schematic (`make area`), scaled by the core's ratio of drawn to gate area (10.2) |
-| MIM capacitors (Cf, Cinj, C1, C2, Cc, source filter, `vfb`, DAC line, timer) | 8076 um2 of plates, estimate | schematic; MIM lies between Metal5 and TopMetal1 and can be placed over the devices |
-| Analog channel | about 15,400 um2, estimate, with the MIM placed over the devices | sum of the rows above |
+| Core (discriminator and trim DAC) | 3491 um2 | drawn layout, `signoff run signoff/core.toml` (SIGNOFF PASS) |
+| CSA | 698 um2 | drawn layout, `signoff run signoff/csa.toml` (SIGNOFF PASS) |
+| Shaper, with its MIM capacitors | 9485 um2 | drawn layout, `signoff run signoff/shaper.toml` (SIGNOFF PASS) |
+| Latch, test buffer, bias block | about 27,970 um2, estimate (latch 51, test buffer 2047, bias block 25,868) | device areas of the schematic (`make area`), scaled by the drawn core's ratio of layout to gate area (10.2); the bias block's thick-oxide supply switch alone has 1600 um2 of gate |
+| MIM capacitors of the bias block (source filter, `vfb`, timer) | 5232 um2 of plates, estimate | schematic; MIM lies between Metal5 and TopMetal1 and can be placed over the devices |
+| Analog channel | about 41,640 um2, estimate, with the bias block's MIM placed over its devices | sum of the rows above |
 | Counter `kosa_count` | 5568 um2 of cells (248 cells) in a 160 um by 160 um block | routed layout of `flow` |
 
-The front end is not drawn yet, so its area is an estimate. The counter's block is set by the stock flow's core utilisation of 30% and its power ring, not by the cells.
+The core, the CSA and the shaper are drawn; the latch, the test buffer and the bias block are not, so their area and the channel's are estimates. The CSA's and the shaper's drawn areas are 61% and 87% of what the same estimate gives for them (1141 and 10,848 um2). The counter's block is set by the stock flow's core utilisation of 30% and its power ring, not by the cells.
 
 ![Layout of the core](core.png)
+
+![Layout of the CSA](csa.png)
+
+![Layout of the shaper](shaper.png)
 
 ## Known limitations
 
