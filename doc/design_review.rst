@@ -431,7 +431,10 @@ limits found five more cases.
        trains would add about 25 minutes a corner.
      - CI time
      - short cases in CI, long trains as a make target
-     - CI time of this landing, not measured yet
+     - CI time of this landing: 33.6 minutes for ``.ci/run`` on a clean
+       clone (23 December 2026), of which the channel's spec stage took
+       24.5 minutes; the trim search simulates eight or so codes a sample
+       instead of 32 (note on the trim search on the extracted front end)
 
 Departures from the plan
 ------------------------
