@@ -124,11 +124,11 @@ def select(code):
 def vth_sweep(start, stop, step, name, half):
     """A sweep of VTH and its first rising edge of dout, skipping the sweep's first two points:
     the operating point at a sweep's start may land on the wrong side of the hysteresis before
-    the sweep settles. start and stop are numbers or vectors, set before the sweep's plot."""
+    the sweep settles. start and stop name vectors set before the sweep's plot."""
     return [
         f"let skip_to = {start} + {2 * step:g}",
         f"set skip_set = $&skip_to",
-        f"dc vvth $&{start} $&{stop} {step:g}" if not start[0].isdigit() else f"dc vvth {start} {stop} {step:g}",
+        f"dc vvth $&{start} $&{stop} {step:g}",
         # a measure that finds no edge leaves no vector, so the retry's test reads this zero
         f"let {name} = 0",
         f"meas dc {name} when v(xdut.dout)={half:g} rise=1 from=$skip_set",
@@ -172,7 +172,9 @@ def window_sweep(code, expected, vdd):
     name = f"trip_{code:02d}"
     start = expected - WINDOW_BELOW
     lines = select(code) + [
-        *vth_sweep(f"{start:.6g}", f"{expected + WINDOW_ABOVE:.6g}", FINE_STEP, name, half),
+        f"let window_start = {start:.6g}",
+        f"let window_stop = {expected + WINDOW_ABOVE:.6g}",
+        *vth_sweep("window_start", "window_stop", FINE_STEP, name, half),
     ]
     # The sweep misses when the trip point lies outside the window, or starts inside the
     # hysteresis; the code then gets the anchors' coarse and fine sweeps, with their retries.
@@ -182,7 +184,6 @@ def window_sweep(code, expected, vdd):
 def sensitivity():
     return [
         "* sensitivity of this sample",
-        "save v(xdut.sh) v(xdut.dout)",
         "tran 5n 14u",
         "meas tran base find v(xdut.sh) at=7.9u",
         "meas tran low min v(xdut.sh) from=8u to=14u",
@@ -190,10 +191,6 @@ def sensitivity():
         'echo "sh_base_v = $&base"',
         'echo "sens_amp_v = $&sens_amp_v"',
         "set base_set = $&base",
-        "",
-        "* start the sweeps from a fresh operating point: a DC analysis starts from the last solution,",
-        "* and the CSA's and the replica's nodes of a few pA would keep the state the transient left",
-        "reset",
     ]
 
 
@@ -204,12 +201,11 @@ def deck(header, netlist, vdd, base, anchors=(), window=None):
     end of its last sweep, so that the search can check that every sweep sat at rest and that the
     processes simulated the same sample.
     """
-    lines = preamble(header, netlist, vdd) + [".control", "set num_threads=1"]
+    lines = preamble(header, netlist, vdd) + [".control", "set num_threads=1", "save v(xdut.sh) v(xdut.dout)"]
     if anchors:
         lines += sensitivity()
     else:
         lines += [f"set base_set = {base:.9g}"]
-    lines += ["save v(xdut.sh) v(xdut.dout)"]
     for code in anchors:
         lines += ["", f"* code {code}"] + full_sweep(code, vdd) + settled(code)
     for code, expected in (window or {}).items():
