@@ -32,10 +32,20 @@ xbias ibias pd vbn vbp vunit vhys vbl vpsrc vcasp vcasn vfb vfbr vfbr vdd vss bi
 xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
 
 * A tenth of the usual relative tolerance: at 1e-4 Newton accepts about 27 uV of error at DET, which
-* on 460 fF is charge enough to stall the return of the extracted CSA in some mismatch samples
-.option method=gear reltol=1e-5
+* on 460 fF is charge enough to stall the return of the extracted CSA in some mismatch samples.
+* At the default gmin of 1e-12 S, operating points that ngspice reached by source stepping left the
+* replica's drain drifting in the transient (the output moved about 300 uV before the step and I_F
+* read 25% low). A gmin of 1e-14 S with gmin steps of 1.5 reaches nearly every mismatch sample at
+* rest; the post still refuses a transient that starts more than 150 uV away from the operating point.
+.option method=gear reltol=1e-5 gmin=1e-14 gminfactor=1.5
 .control
 set num_threads=1
+* The rest that a few mismatch samples at slow_cold and 0 C reach only through ngspice's transient
+* fallback. By default that fallback stops after 10 us, inside the wake logic's hold; 2 ms takes it
+* past the wake-up to rest, and the post counts a fallback only when it ran at least 1 ms.
+let optran_stop_s = 2e-3
+optran 1 1 1 100n $&optran_stop_s 0
+echo "optran_stop_s = $&optran_stop_s"
 op
 
 * rest levels

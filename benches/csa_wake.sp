@@ -29,10 +29,12 @@ xwvbp vbp vss cparasitic C=10f
 rshaper sfo shaper_in 250k
 cshaper shaper_in vss 4p
 
-.option method=gear reltol=1e-4 gmin=1e-14
+.option method=gear reltol=1e-4 gmin=1e-14 gminfactor=3
 * PD is high at t = 0, so the operating point is the power-down state. The off mirror chains in it
 * float near VDD on leakage alone, and the last step of gmin stepping from the default 1e-12 S fails
-* there; a smaller gmin ends the stepping near their real levels.
+* there; a smaller gmin ends the stepping near their real levels. In gmin steps of 2 (the channel's)
+* or 10 the stepping still failed at slow_cold and the operating point came from ngspice's transient
+* fallback; in steps of 3 it converges at the three corners and the four crossings.
 .nodeset v(xbias.pdb)=0 v(xbias.tcap)=0 v(xbias.hold)={vdd} v(xbias.holdb)=0 v(xbias.dr)=0
 .nodeset v(xbias.conb)={vdd} v(xbias.con)=0 v(xbias.bste)={vdd} v(xbias.bstb)=0 v(xbias.bs)={vdd}
 .control

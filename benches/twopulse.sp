@@ -5,8 +5,10 @@ kosa-pulse two-pulse bench
 .param q_e=3300 t_clr=4u t_clr2=15u t_pulse=8u vth_dc=0.15 inj_dc=0.11 inj_step=0 trim_code=16 pd_level=0 t_pd=1u
 .param q2_e=1000 t_pulse2=18u
 * more DC iterations carry the trip sweeps through the hysteresis flip at slow_cold, and a tighter
-* truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot
-.option method=gear reltol=1e-4 itl2=400 trtol=2
+* truncation tolerance keeps the hit latch from flipping in one step when dout falls at fast_hot. In the
+* channel's gmin steps of 2 the operating point at tt came from ngspice's transient fallback, and in
+* steps of 10 at tt and slow_cold; in steps of 3 every corner converges by gmin stepping.
+.option method=gear reltol=1e-4 itl2=400 trtol=2 gminfactor=3
 * start the power-down and hold logic at the level PD gives it, and the hit latch cleared, as CLR
 * is high from t = 0; without these the trip sweep's operating point at slow_cold falls back to a
 * transient operating point

@@ -333,7 +333,7 @@ of 1640 e photons at several rates). Five cases came out of it.
      - the boost of the replica drain ends before hold, the source filter's
        bypass and the tie of ``vfb`` follow it (CSA document, Power-down
        and wake-up)
-     - ``csa_wake`` at ff, 70 C, 1.08 V, bcs: 39.0 us; at ss, 0 C, 1.08 V, bcs the drawn CSA takes 53.0 us, on ``signoff/pending`` (row ``crossings``)
+     - ``csa_wake`` at ff, 70 C, 1.08 V, bcs: 39.0 us; at ss, 0 C, 1.08 V, bcs the drawn CSA takes 53.2 us, on ``signoff/pending`` (row ``crossings``): the 4 um follower's gate pulls the replica drain down at the end of the ``vfb`` ramp; 2 um followers give 44.2 us but the channel then loses its operating point in ``wake`` at fast_hot (note on the follower's gate at wake-up)
    * - F3
      - ``twopulse`` and ``csa_wake`` reached their operating point only
        through ngspice's transient fallback.
@@ -346,13 +346,18 @@ of 1640 e photons at several rates). Five cases came out of it.
        trim search by 10 in its own deck (note on the gmin step factor).
        Benches that read a
        DC sweep no longer start it from a transient's state (note on DC
-       sweeps after a transient), and ``csa_op`` refuses a run whose
-       operating point went through the fallback.
-     - not met yet: in the channel sign-off run ``twopulse`` and
-       ``csa_wake`` still reach some operating points through the fallback,
-       which signoff notes (note on the gmin step factor); one of the 96
-       mismatch samples of ``csa_op`` is refused for it, on
-       ``signoff/pending`` (row ``mf_forward_mismatch``)
+       sweeps after a transient). ``csa_op`` runs at a gmin of 1e-14 S
+       with gmin steps of 1.5, lengthens the fallback to 2 ms, past the
+       wake-up, and refuses a run whose output moves more than 150 uV
+       before its step (note on the reset current read low after source
+       stepping).
+     - ``twopulse`` and ``csa_wake`` step gmin by 3 in their own decks and
+       converge by gmin stepping at every corner (and ``csa_wake`` at the
+       four crossings), with the same figures as before (note on the gmin
+       step factor); every one of the 96 mismatch samples of ``csa_op``
+       reaches rest (row ``mf_forward_mismatch`` met). ``spread`` still
+       reaches some samples' operating points through the fallback, which
+       signoff notes
    * - F4
      - With 16 mismatch samples I_F spread from 4.7 to 15.9 pA (sigma 25%
        of the mean at slow_cold and 0 C), over the 14 pA row, and
@@ -362,12 +367,13 @@ of 1640 e photons at several rates). Five cases came out of it.
        the replica gate once settled, the reference mirrors have four times
        their area and the replica input three M1 fingers; Mfr centres I_F
        at 11.2 pA at fast_hot and 70 C
-     - rows ``mf_forward_mismatch`` (4.73 to 13.99 pA over 95 samples;
-       one sample refused for the transient fallback, pending) and
-       ``mf_margin_mismatch`` (missed: 2.46 at fast_hot and 70 C, pending
-       with its three attempts); sigma of I_F 8.2 to 19.0% of the mean,
-       over the 10% aimed at at fast_hot and 0 and 27 C (channel sign-off
-       run of 23 December 2026)
+     - rows ``mf_forward_mismatch`` (3.61 to 13.96 pA over the 96
+       samples) and ``mf_margin_mismatch`` (missed: 2.30 at slow_cold and
+       0 C, 2.46 at fast_hot and 70 C, pending with its three attempts);
+       sigma of I_F 8.2 to 13.5% of the mean, over the 10% aimed at at
+       slow_cold and 0 C and at fast_hot and 0 and 27 C, where Mf's own
+       mismatch alone gives 9.4% (the channel run's ``csa_op`` folders of
+       23 December 2026, rerun with the deck's gmin of 1e-14 S)
    * - F5
      - Above about 37 kcps of 1640 e the CSA output climbs to the top of its
        range, and the counter's 8 us clear is a dead time of its own.

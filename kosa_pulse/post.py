@@ -32,6 +32,16 @@ CODES = (0, 16, 31)
 # Mf counts as saturated in the return window from this drop on; 1 - 1/margin is then within 5%
 LEAST_RETURN_DROP_UT = 3
 
+# The output may move this far between the operating point and the step. After ngspice's source
+# stepping at the default gmin the replica's drain kept drifting, the output moved about 300 uV
+# before the step and I_F read 25% low; at a gmin of 1e-14 S source-stepped runs moved 18 to 71 uV
+# and read I_F within 0.3% of runs that reached rest by gmin stepping.
+LARGEST_START_DRIFT_V = 150e-6
+
+# ngspice's transient fallback reaches the rest of the CSA and bias from this length on: the
+# wake-up from PD takes at most 50 us and `csa_wake` finds every node settled at 1 ms
+LEAST_OPTRAN_S = 1e-3
+
 
 def fe55(text, folder=None):
     values = read_values(
@@ -189,13 +199,20 @@ def twopulse(text, folder=None):
 
 
 def csa_op(text, folder=None):
-    # A transient operating point leaves the replica's loop and the wake logic where the ramp
-    # stopped, so the rest levels and the return would be read from an unsettled CSA.
+    # ngspice's transient fallback stops after 10 us unless told otherwise, which leaves the wake
+    # logic in its hold and the replica's loop unsettled. The deck lengthens it to well past the
+    # wake-up; a fallback of the default length, or one the log does not state, is refused.
     if "Transient op started" in text:
-        raise FigureError("the operating point converged only by ngspice's transient fallback, so the CSA is not at rest")
+        try:
+            optran = read_values(text, ["optran_stop_s"])["optran_stop_s"]
+        except FigureError:
+            optran = 0.0
+        if optran < LEAST_OPTRAN_S:
+            raise FigureError("the operating point converged only by ngspice's transient fallback, so the CSA is not at rest")
     names = [
         "rest_drop_mv",
         "temp_c",
+        "out_v",
         "charge_c",
         "step_time_s",
         "out_before_v",
@@ -206,6 +223,11 @@ def csa_op(text, folder=None):
         "late_drop_mv",
     ]
     values = read_values(text, names)
+    drift = values["out_before_v"] - values["out_v"]
+    if abs(drift) > LARGEST_START_DRIFT_V:
+        raise FigureError(
+            f"the output moved {drift * 1e6:.0f} uV from its operating point before the step, so the transient did not start at rest"
+        )
     drop_ut = thermal_voltages(values["late_drop_mv"] * 1e-3, values["temp_c"])
     if drop_ut < LEAST_RETURN_DROP_UT:
         raise FigureError(f"Mf's drop falls to {drop_ut:.2f} U_T in the return window, too near rest to count as saturated")

@@ -53,6 +53,7 @@ def csa_op_log(**changes):
     values = {
         "rest_drop_mv": 1e3 * thermal_voltage(27) * math.log(4 / 3),
         "temp_c": 27,
+        "out_v": 0.300,
         "charge_c": 6.4e-16,
         "step_time_s": 1e-6,
         "out_before_v": 0.300,
@@ -91,3 +92,22 @@ def test_csa_op_after_a_transient_operating_point_fails():
     text = "Note: Transient op started\nNote: Transient op finished successfully\n" + csa_op_log()
     with pytest.raises(FigureError, match="transient fallback"):
         post.csa_op(text)
+
+
+def test_csa_op_transient_not_at_rest_fails():
+    # the output drifted 300 uV before the step, as after ngspice's source stepping at the default gmin
+    with pytest.raises(FigureError, match="not start at rest"):
+        post.csa_op(csa_op_log(out_v=0.2997))
+    figures = post.csa_op(csa_op_log(out_v=0.29999))
+    assert figures["mf_forward_pa"] == pytest.approx(8.6667, rel=1e-4)
+
+
+def test_csa_op_after_a_long_transient_operating_point_counts():
+    # a fallback run long past the wake-up, which then starts the transient at rest, is a rest state
+    text = "Note: Transient op started\nNote: Transient op finished successfully\noptran_stop_s = 2e-3\n"
+    figures = post.csa_op(text + csa_op_log())
+    assert figures["mf_forward_pa"] == pytest.approx(8.6667, rel=1e-4)
+    with pytest.raises(FigureError, match="transient fallback"):
+        post.csa_op(text.replace("2e-3", "1e-5") + csa_op_log())
+    with pytest.raises(FigureError, match="not start at rest"):
+        post.csa_op(text + csa_op_log(out_v=0.2997))

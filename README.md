@@ -41,8 +41,8 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 | Phase margin, shaper loop | at least 45 deg | 95.4 deg | 89.0 to 97.8 deg | channel run | `shaper_loop` |
 | Phase margin, test buffer into 2 pF | at least 45 deg | 77.8 deg | 77.2 to 78.7 deg | channel run | `tbuf_loop` |
 | Phase margin, `vfb` replica loop | at least 45 deg | 59.9 deg | 59.9 to 117.8 deg | channel run | `replica_loop` |
-| Mf forward current I_F | (project row, at most 14 pA) | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 4.73 to 13.99 pA over 95 of 96 mismatch samples at slow_cold and fast_hot (one refused, pending) | channel run | `csa_op` |
-| I_F over leakage plus gate current | (project row, at least 3) | 4.42 | **2.80** to 5.92 over 0, 27 and 70 C (missed at fast_hot and 70 C); down to **2.46** over the mismatch samples; pending | channel run | `csa_op` |
+| Mf forward current I_F | (project row, at most 14 pA) | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot | channel run; samples: its `csa_op` folders rerun with the deck's gmin of 1e-14 S | `csa_op` |
+| I_F over leakage plus gate current | (project row, at least 3) | 4.42 | **2.80** to 5.92 over 0, 27 and 70 C (missed at fast_hot and 70 C); down to **2.30** over the mismatch samples (slow_cold, 0 C); pending | channel run; samples: its `csa_op` folders rerun with the deck's gmin of 1e-14 S | `csa_op` |
 | Second photon: 3300 e, then 1000 e 10 us later, sets HIT | (project row) | 1 | 1 at every corner, codes 0, 16, 31 | channel run | `twopulse` |
 | Baseline shift 10 us after 3300 e | (project row, at most 200 e) | 101.6 e | 63.3 to 101.6 e, worst code | channel run | `twopulse` |
 | `vfb` excursion after 3300 e, peak to peak | (project row, at most 2 mV) | 0.19 mV | 0.06 to 0.19 mV, worst code | channel run | `twopulse` |
@@ -60,7 +60,7 @@ The plots below are made by `make plots` from `signoff sim` runs of `linearity` 
 
 The spread before trim was 76.0 e rms with the first bias block and the core's schematic. The `vbl` diode alone gave about 46 e of it; with a larger `vbl` diode, its own mirror and a reference of composite units it was 26.3 e rms on the extracted core with the front end on its schematic (note on the baseline spread). With the CSA and the shaper extracted too, this run gives 40.7 e rms before trim and 6.1 e rms after. The trim search simulates codes 0, 16 and 31 and the five codes about the one nearest 600 e in each sample (note on the trim search on the extracted front end); the codes picked, 8 to 16, leave at least 8 codes of margin at each end of the DAC.
 
-The runs at the crossings of the ranges (fast silicon at the low supply, passives against transistors) are in the note on the crossings, made by `make crossings`. One case misses a project row there: the drawn CSA settles 53.0 us after PD at ss, 0 C and 1.08 V with bcs passives, against 50 us.
+The runs at the crossings of the ranges (fast silicon at the low supply, passives against transistors) are in the note on the crossings, made by `make crossings`. One case misses a project row there: the drawn CSA settles 53.2 us after PD at ss, 0 C and 1.08 V with bcs passives, against 50 us; shorter followers in the bias block meet it but cost the channel its operating point in `wake` at fast_hot (note on the follower's gate at wake-up).
 
 The ENC terms and the sizing of the input device are in the design note *Charge-sensitive amplifier and bias*. The faults found in the plan and at each review, with the run that covers each, are in *Design review*. The datasheet for a chip team that integrates the macro is *kosa-pulse datasheet* (`doc/datasheet.md`). The model and the trim procedure are described in *Channel model and trim procedure*, and the counter in *Counter logic*. What is not met is listed, with its reason, in `signoff/pending`, and CI prints that list at the end: the reset margin at fast_hot and 70 C and over the mismatch samples, one mismatch sample of `csa_op` whose operating point converges only through ngspice's transient fallback, the crossing case above, and the blocks and modes of later steps.
 

@@ -71,7 +71,7 @@ The figures below are from `benches/csa_op.sp` (amplifier and bias block togethe
 
 Over 0, 27 and 70 C at the three corners, I_F runs from 5.49 pA (slow_cold, 0 C) to 11.16 pA (fast_hot, 70 C), and the margin from 2.80 (fast_hot, 70 C) to 5.92. At fast_hot and 70 C the CSA carries 3.98 pA at rest: 1 pA of leakage and about 2.7 pA of gate current of the input device, mostly its gate-source overlap (six 0.45 pA fingers, one-off operating point of that run's deck with device probes), and its margin misses the row of three.
 
-With 16 mismatch samples (the same bench, channel sign-off run of 23 December 2026) the sigma of I_F is 19.0%, 15.6% and 9.2% of the mean at fast_hot and 0, 27 and 70 C, and 10.2%, 9.6% and 8.2% at slow_cold; only fast_hot at 70 C and slow_cold at 27 and 70 C meet the 10% aimed at. The samples' I_F runs from 4.73 pA (slow_cold, 0 C) to 13.99 pA (fast_hot, 0 C), within the 14 pA row by 0.01 pA. One sample at slow_cold and 0 C is refused, because its operating point went through ngspice's transient fallback (pending). The margin falls to 3.01 at slow_cold and 0 C and to 2.46 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). An earlier run of the same bench, before the DET strap moved away from Mf's gates, gave 7.5 to 11.5%; that run is not repeated here. What remains of the sigma is the Vt mismatch of M1 against the replica input and of Mf itself, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
+With 16 mismatch samples (the same bench on the channel sign-off run's sample folders of 23 December 2026, rerun with the deck's gmin of 1e-14 S) the sigma of I_F is 11.4%, 10.3% and 9.2% of the mean at fast_hot and 0, 27 and 70 C, and 13.5%, 9.6% and 8.2% at slow_cold; fast_hot at 70 C and slow_cold at 27 and 70 C meet the 10% aimed at. Every sample reaches its operating point. The samples' I_F runs from 3.61 pA (slow_cold, 0 C) to 13.96 pA (fast_hot, 0 C), within the 14 pA row. The margin falls to 2.30 at slow_cold and 0 C (the 3.61 pA sample) and to 2.46 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). The first channel run on the extracted CSA gave 19.0% at fast_hot and 0 C: samples whose operating point ngspice reached by source stepping started the transient with the replica drifting and read I_F up to 25% low (note on the reset current read low after source stepping). With mismatch in one group of devices at a time, at fast_hot and 0 C, Mf alone gives 9.4%, the replica input M1r 6.5%, M1 4.0%, the reference mirrors 3.1% and M2 0.4% (one-off copies of that deck, the kit's `mm_ok=0` on every other device). What remains of the sigma is thus mostly Mf's own Vt mismatch and that of M1 against the replica input, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
 
 ## Bias block
 
@@ -117,7 +117,7 @@ The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1
 
 These come from `csa_wake` in the channel sign-off run of 23 December 2026, with the CSA extracted and the bias block on its schematic; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
 
-The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, `make crossings` of 23 December 2026 on the drawn CSA gave 39.0 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us), 53.0 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list, and 44.8 us and 28.9 us at the other two crossings (note on the crossings of the ranges).
+The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, `make crossings` of 24 December 2026 on the drawn CSA gave 39.0 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us), 53.2 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list, and 45.3 us and 28.9 us at the other two crossings (note on the crossings of the ranges).
 
 ## Noise of the channel
 
@@ -142,10 +142,9 @@ M2 is now 9 um / 2 um in two fingers, and its term fell from 27.0 e to 16.6 e at
 ## Known limitations
 
 - The open-loop gain at rest is lowest at fast_hot, because the output rests near 0.2 V and the load cascode is at the edge of saturation; it rises as the output moves up with a signal. The loop bench `csa_loop` gives the phase margin in the channel (README, results).
-- With 16 mismatch samples on the extracted CSA (channel sign-off run), the sigma of I_F is 8.2 to 10.2% of its mean at slow_cold and 9.2% at fast_hot and 70 C, but 15.6% at fast_hot and 27 C and 19.0% at fast_hot and 0 C, over the 10% aimed at; the largest sample is 13.99 pA against the 14 pA row.
-- At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles 53.0 us after PD against the project's 50 us (`make crossings`): the ramp of `vfb` at wake-up injects charge into DET through Mf's overlap and its wiring, and Mf returns it slowly near rest. A 44 um x 44 um `vfb` capacitor meets that crossing but takes ff at 1.32 V with wcs passives to 65 us. It is on the pending list.
+- With 16 mismatch samples on the extracted CSA, the sigma of I_F is 8.2 to 9.6% of its mean at slow_cold and 27 and 70 C and 9.2% at fast_hot and 70 C, but 13.5% at slow_cold and 0 C, 11.4% at fast_hot and 0 C and 10.3% at fast_hot and 27 C, over the 10% aimed at; Mf's own mismatch alone gives 9.4% at fast_hot and 0 C. The largest sample is 13.96 pA against the 14 pA row.
+- At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles 53.2 us after PD against the project's 50 us (`make crossings`): at the end of the `vfb` ramp the gate of the 4 um follower that drives `vfb` pulls the replica drain down, `vfb` dips 20 mV below its level, and Mf returns the charge of the ramp slowly near rest. Followers of 2 um meet that crossing (44.2 us) but the whole channel on them loses its operating point in `wake` at fast_hot, and a 44 um x 44 um `vfb` capacitor takes ff at 1.32 V with wcs passives to 65 us (note on the follower's gate at wake-up). It is on the pending list.
 - At fast_hot and 70 C the margin of I_F over leakage plus the input current is 2.80, under the project's 3, because the input device's gate current there is about 3 pA and I_F is held under its 14 pA row; three attempts are recorded (notes under `doc/notes/reset-margin/`), and the rows are on the pending list.
-- In `csa_op`, one of 96 mismatch samples (slow_cold, 0 C) reaches its operating point only through ngspice's transient fallback; the bench refuses that run, and the case is on the pending list (note on the extracted CSA's return tolerance).
 - M2 and the bias block behind `vpsrc` are still the second and third noise terms (16.6 e and 15.8 e at tt and 27 C, schematic), and the ENC at tt is 40.7 e on the schematic against the 38 e aimed at.
 
 ## Layout

@@ -112,7 +112,7 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 | Supply current in power-down | 2.0 uA | 2.0 uA | 2.0 uA | extracted CSA, schematic bias block | `csa_wake` |
 | 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | extracted CSA, shaper and core; bias, latch, test buffer schematic | `wake` |
 
-At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 53.0 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
+At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 53.2 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
 
 ## Rate behaviour
 
@@ -123,7 +123,7 @@ After each photon the reset transistor returns the CSA output at a constant curr
 | Second pulse sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 at every corner | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
 | Baseline shift 10 us after 3300 e, worst code | at most 200 e | 101.6 e | 63.3 to 101.6 e | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
 | `vfb` excursion after 3300 e, peak to peak | at most 2 mV | 0.19 mV | 0.06 to 0.19 mV | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
-| Reset transistor's forward current | at most 14 pA | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 4.73 to 13.99 pA over 95 of 96 mismatch samples at slow_cold and fast_hot | extracted CSA, schematic bias block | `csa_op` |
+| Reset transistor's forward current | at most 14 pA | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot (the channel run's `csa_op` folders rerun with the deck's gmin of 1e-14 S) | extracted CSA, schematic bias block | `csa_op` |
 
 ## Baseline and temperature
 

@@ -27,14 +27,14 @@ Rerun the crossings whenever a leaf changes, in particular the bias block.
 
 ## Results
 
-Every figure below was printed by `make crossings` on 23 December 2026 (`signoff sim benches/crossings.toml BENCH --corner CORNER`), on the extracted netlists of the drawn CSA, shaper and core and the schematic netlists of the latch, the test buffer and the bias block, with the kit's estimated wire loads between blocks. The block benches drive their block from the bench's own stand-ins for the bias, except `csa_op`, `csa_wake` and the loop benches, which use the real bias block, and `fe55`, which is the whole channel. The run ended with one row missed, `csa_wake_time` at `ss_cold_low_bcs`, so `make crossings` exits with an error.
+Every figure below was printed by `make crossings` on 24 December 2026 (`signoff sim benches/crossings.toml BENCH --corner CORNER`), on the extracted netlists of the drawn CSA, shaper and core and the schematic netlists of the latch, the test buffer and the bias block, with the kit's estimated wire loads between blocks. The block benches drive their block from the bench's own stand-ins for the bias, except `csa_op`, `csa_wake` and the loop benches, which use the real bias block, and `fe55`, which is the whole channel. The run ended with one row missed, `csa_wake_time` at `ss_cold_low_bcs`, so `make crossings` exits with an error. `csa_wake` now steps gmin by 3, with which its operating point converges at every crossing; at both slow crossings it had come from ngspice's transient fallback, and those two figures moved from 44.8 and 53.0 us to 45.3 and 53.2 us. `shaper_loop` at ss, 0 C and 1.08 V with bcs passives still reaches its operating point through the fallback.
 
 | Block | Bench | Figure | ss_cold_low_wcs | ff_hot_low_bcs | ss_cold_low_bcs | ff_hot_high_wcs |
 |---|---|---|---|---|---|---|
 | CSA and bias | `csa_op` | Mf forward current over the input current (`mf_margin`, at least 3 in the channel's row) | 3.51 | **2.53** | 3.51 | **2.80** |
 | | | Input current at rest, leakage and gate (`input_pa`) | 1.57 pA | 3.70 pA | 1.57 pA | 4.04 pA |
 | | | Mf forward current (`mf_forward_pa`, at most 14 pA) | 5.49 pA | 9.34 pA | 5.52 pA | 11.31 pA |
-| | `csa_wake` | Settling after PD falls (`wake_us`, at most 50 us) | 44.8 us | 39.0 us | **53.0 us** | 28.9 us |
+| | `csa_wake` | Settling after PD falls (`wake_us`, at most 50 us) | 45.3 us | 39.0 us | **53.2 us** | 28.9 us |
 | | | Supply current once awake (`supply_on_ua`) | 48.4 uA | 48.5 uA | 48.4 uA | 53.3 uA |
 | | `csa_loop` | Phase margin (`pm_deg`, at least 45) | 65.9 deg | 79.0 deg | 67.8 deg | 75.8 deg |
 | Shaper | `shaper_step` | Peak of 1640 e (`peak_1640_mv`) | 117.9 mV | 116.9 mV | 117.2 mV | 117.6 mV |
@@ -64,4 +64,4 @@ The latch bench first reported 4 failures at each crossing at 1.08 V, and 2 at t
 
 The first bias block missed its wake row at ss, 0 C and 1.08 V with bcs passives (91.3 us), because the filtered source gate settled over milliseconds (see the note *CSA wake held up by the filtered source gate*). The source filter was rebuilt (see the note *Source filter lost its bias at slow_cold*), and `csa_wake` now takes its final level at 1 ms, where every node has settled, instead of at 150 us, where the output was still moving. The case now gives 36.5 us.
 
-Fast silicon at 70 C and 1.08 V with bcs passives first missed the same row by 0.6 us (50.6 us, schematic CSA). The boost of the replica's drain now ends before the hold, and that crossing gives 39.0 us. With the CSA drawn, slow silicon at 0 C and 1.08 V with bcs passives misses it instead, at 53.0 us: the ramp of `vfb` at wake-up injects about 750 e into DET through Mf's overlap and its wiring, and Mf returns it slowly near rest. A 44 um x 44 um `vfb` capacitor meets that crossing but takes ff at 1.32 V with wcs passives to 65 us. The row `csa_wake_time` of the crossings configuration stays missed, and the case is on the pending list with this figure.
+Fast silicon at 70 C and 1.08 V with bcs passives first missed the same row by 0.6 us (50.6 us, schematic CSA). The boost of the replica's drain now ends before the hold, and that crossing gives 39.0 us. With the CSA drawn, slow silicon at 0 C and 1.08 V with bcs passives misses it instead, at 53.2 us: at the end of the `vfb` ramp the gate of the 4 um follower that drives `vfb` pulls the replica's drain down, `vfb` dips 20 mV below its final level, and Mf then returns the charge of the ramp slowly near rest. Followers of 2 um meet that crossing (44.2 us, every row of this configuration met) but cost the whole channel its operating point in `wake` at fast_hot, and a 44 um x 44 um `vfb` capacitor takes ff at 1.32 V with wcs passives to 65 us (note *Wake-up at slow silicon and bcs passives held up by the follower's gate*). The row `csa_wake_time` of the crossings configuration stays missed, and the case is on the pending list with this figure.
