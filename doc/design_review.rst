@@ -368,12 +368,12 @@ of 1640 e photons at several rates). Five cases came out of it.
        their area and the replica input three M1 fingers; Mfr centres I_F
        at 11.2 pA at fast_hot and 70 C
      - rows ``mf_forward_mismatch`` (3.61 to 13.96 pA over the 96
-       samples) and ``mf_margin_mismatch`` (missed: 2.30 at slow_cold and
+       samples) and ``mf_margin_mismatch`` (missed: 2.31 at slow_cold and
        0 C, 2.46 at fast_hot and 70 C, pending with its three attempts);
        sigma of I_F 8.2 to 13.5% of the mean, over the 10% aimed at at
        slow_cold and 0 C and at fast_hot and 0 and 27 C, where Mf's own
-       mismatch alone gives 9.4% (the channel run's ``csa_op`` folders of
-       23 December 2026, rerun with the deck's gmin of 1e-14 S)
+       mismatch alone gives 9.4% (channel sign-off run of 24 December
+       2026)
    * - F5
      - Above about 37 kcps of 1640 e the CSA output climbs to the top of its
        range, and the counter's 8 us clear is a dead time of its own.
@@ -437,9 +437,9 @@ limits found five more cases.
        trains would add about 25 minutes a corner.
      - CI time
      - short cases in CI, long trains as a make target
-     - CI time of this landing: 33.6 minutes for ``.ci/run`` on a clean
-       clone (23 December 2026), of which the channel's spec stage took
-       24.5 minutes; the trim search simulates eight or so codes a sample
+     - CI time of this landing: 31.0 minutes for ``.ci/run`` on a clean
+       clone (24 December 2026, 33.6 minutes on 23 December), of which the
+       channel's spec stage took 20.0 minutes; the trim search simulates eight or so codes a sample
        instead of 32 (note on the trim search on the extracted front end)
 
 Departures from the plan

@@ -13,7 +13,7 @@ kosa-pulse is a photon-counting pixel channel, delivered as a hard macro on IHP 
 
 ## Results
 
-The figures below come from the channel sign-off run, `signoff run signoff/channel.toml`, which `make test` and CI run, unless the row names another run. The CSA, the shaper and the core (discriminator and trim DAC) are simulated from the netlists that Magic extracts from their drawn layouts, with capacitance; the latch, the test buffer and the bias block are simulated from the schematic netlists of their xschem leaves, under the hand-written top level `spice/kosa_channel.spice`, which keeps the estimated wire loads between blocks. The sign-off table calls every row "on the schematic" because those three blocks are still schematics. The specification defines the threshold dispersion with the front end on its schematic; this run takes it on the extracted CSA, shaper and core, with mismatch in every device. The typical corner is tt at 1.2 V and 27 C; the range gives tt, slow_cold (ss, wcs passives, 1.08 V, 0 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). One bench at one corner: `signoff sim signoff/channel.toml BENCH --corner CORNER`. In the Source column, *channel run* is that run of 23 December 2026 on this configuration (spec stage 1298 s); it ended with three rows unmet, all on the pending list (below).
+The figures below come from the channel sign-off run, `signoff run signoff/channel.toml`, which `make test` and CI run, unless the row names another run. The CSA, the shaper and the core (discriminator and trim DAC) are simulated from the netlists that Magic extracts from their drawn layouts, with capacitance; the latch, the test buffer and the bias block are simulated from the schematic netlists of their xschem leaves, under the hand-written top level `spice/kosa_channel.spice`, which keeps the estimated wire loads between blocks. The sign-off table calls every row "on the schematic" because those three blocks are still schematics. The specification defines the threshold dispersion with the front end on its schematic; this run takes it on the extracted CSA, shaper and core, with mismatch in every device. The typical corner is tt at 1.2 V and 27 C; the range gives tt, slow_cold (ss, wcs passives, 1.08 V, 0 C) and fast_hot (ff, bcs passives, 1.32 V, 70 C). One bench at one corner: `signoff sim signoff/channel.toml BENCH --corner CORNER`. In the Source column, *channel run* is that run of 24 December 2026 on this configuration, in CI on a clean clone (spec stage 1198 s); it ended with two rows unmet, both on the pending list (below). Against the run of 23 December only `csa_op`, `csa_wake` and `twopulse` changed their decks, and only their figures moved.
 
 | Figure | Specification | tt | Range over corners | Source | Bench |
 |---|---|---|---|---|---|
@@ -41,12 +41,12 @@ The figures below come from the channel sign-off run, `signoff run signoff/chann
 | Phase margin, shaper loop | at least 45 deg | 95.4 deg | 89.0 to 97.8 deg | channel run | `shaper_loop` |
 | Phase margin, test buffer into 2 pF | at least 45 deg | 77.8 deg | 77.2 to 78.7 deg | channel run | `tbuf_loop` |
 | Phase margin, `vfb` replica loop | at least 45 deg | 59.9 deg | 59.9 to 117.8 deg | channel run | `replica_loop` |
-| Mf forward current I_F | (project row, at most 14 pA) | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot | channel run; samples: its `csa_op` folders rerun with the deck's gmin of 1e-14 S | `csa_op` |
-| I_F over leakage plus gate current | (project row, at least 3) | 4.42 | **2.80** to 5.92 over 0, 27 and 70 C (missed at fast_hot and 70 C); down to **2.30** over the mismatch samples (slow_cold, 0 C); pending | channel run; samples: its `csa_op` folders rerun with the deck's gmin of 1e-14 S | `csa_op` |
+| Mf forward current I_F | (project row, at most 14 pA) | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot | channel run | `csa_op` |
+| I_F over leakage plus gate current | (project row, at least 3) | 4.42 | **2.80** to 5.92 over 0, 27 and 70 C (missed at fast_hot and 70 C); down to **2.31** over the mismatch samples (slow_cold, 0 C); pending | channel run | `csa_op` |
 | Second photon: 3300 e, then 1000 e 10 us later, sets HIT | (project row) | 1 | 1 at every corner, codes 0, 16, 31 | channel run | `twopulse` |
 | Baseline shift 10 us after 3300 e | (project row, at most 200 e) | 101.6 e | 63.3 to 101.6 e, worst code | channel run | `twopulse` |
 | `vfb` excursion after 3300 e, peak to peak | (project row, at most 2 mV) | 0.19 mV | 0.06 to 0.19 mV, worst code | channel run | `twopulse` |
-| CSA settling after PD falls | (project row, at most 50 us) | 33.8 us | 31.5 to 44.8 us | channel run (CSA and bias block) | `csa_wake` |
+| CSA settling after PD falls | (project row, at most 50 us) | 33.8 us | 31.5 to 45.3 us | channel run (CSA and bias block) | `csa_wake` |
 | Spread of `vbl`, shaper offset and discriminator trip, sigma | quoted | 1.99, 0.90, 1.28 mV | 16 mismatch samples at tt | channel run | `spread` |
 | Baseline of `sh` against temperature | quoted | +0.077 mV/K, +0.98 e/K | tt only, 0 to 70 C | an earlier run on the schematic front end, not rerun | `baseline` (`signoff sim signoff/channel.toml baseline --corner tt`) |
 

@@ -71,7 +71,7 @@ The figures below are from `benches/csa_op.sp` (amplifier and bias block togethe
 
 Over 0, 27 and 70 C at the three corners, I_F runs from 5.49 pA (slow_cold, 0 C) to 11.16 pA (fast_hot, 70 C), and the margin from 2.80 (fast_hot, 70 C) to 5.92. At fast_hot and 70 C the CSA carries 3.98 pA at rest: 1 pA of leakage and about 2.7 pA of gate current of the input device, mostly its gate-source overlap (six 0.45 pA fingers, one-off operating point of that run's deck with device probes), and its margin misses the row of three.
 
-With 16 mismatch samples (the same bench on the channel sign-off run's sample folders of 23 December 2026, rerun with the deck's gmin of 1e-14 S) the sigma of I_F is 11.4%, 10.3% and 9.2% of the mean at fast_hot and 0, 27 and 70 C, and 13.5%, 9.6% and 8.2% at slow_cold; fast_hot at 70 C and slow_cold at 27 and 70 C meet the 10% aimed at. Every sample reaches its operating point. The samples' I_F runs from 3.61 pA (slow_cold, 0 C) to 13.96 pA (fast_hot, 0 C), within the 14 pA row. The margin falls to 2.30 at slow_cold and 0 C (the 3.61 pA sample) and to 2.46 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). The first channel run on the extracted CSA gave 19.0% at fast_hot and 0 C: samples whose operating point ngspice reached by source stepping started the transient with the replica drifting and read I_F up to 25% low (note on the reset current read low after source stepping). With mismatch in one group of devices at a time, at fast_hot and 0 C, Mf alone gives 9.4%, the replica input M1r 6.5%, M1 4.0%, the reference mirrors 3.1% and M2 0.4% (one-off copies of that deck, the kit's `mm_ok=0` on every other device). What remains of the sigma is thus mostly Mf's own Vt mismatch and that of M1 against the replica input, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
+With 16 mismatch samples (the same bench, channel sign-off run of 24 December 2026) the sigma of I_F is 11.4%, 10.3% and 9.2% of the mean at fast_hot and 0, 27 and 70 C, and 13.5%, 9.6% and 8.2% at slow_cold; fast_hot at 70 C and slow_cold at 27 and 70 C meet the 10% aimed at. Every sample reaches its operating point. The samples' I_F runs from 3.61 pA (slow_cold, 0 C) to 13.96 pA (fast_hot, 0 C), within the 14 pA row. The margin falls to 2.31 at slow_cold and 0 C (the 3.61 pA sample) and to 2.46 at fast_hot and 70 C, and the row with samples is missed (pending, with its three attempts). The first channel run on the extracted CSA gave 19.0% at fast_hot and 0 C: samples whose operating point ngspice reached by source stepping started the transient with the replica drifting and read I_F up to 25% low (note on the reset current read low after source stepping). With mismatch in one group of devices at a time, at fast_hot and 0 C, Mf alone gives 9.4%, the replica input M1r 6.5%, M1 4.0%, the reference mirrors 3.1% and M2 0.4% (one-off copies of that deck, the kit's `mm_ok=0` on every other device). What remains of the sigma is thus mostly Mf's own Vt mismatch and that of M1 against the replica input, which the replica cannot see; M1 is sized for noise and Mf for the charge that it injects at wake (notes on the reset current under mismatch and on the reset grown for matching).
 
 ## Bias block
 
@@ -112,10 +112,10 @@ The wake-up time is measured by `benches/csa_wake.sp`, which releases PD, runs 1
 | Corner | Wake-up after PD falls | Supply current, on | Supply current, PD |
 |---|---|---|---|
 | tt | 33.8 us | 51.6 uA | 2.0 uA |
-| slow_cold | 44.8 us | 48.4 uA | 2.0 uA |
+| slow_cold | 45.3 us | 48.4 uA | 2.0 uA |
 | fast_hot | 31.5 us | 53.3 uA | 2.0 uA |
 
-These come from `csa_wake` in the channel sign-off run of 23 December 2026, with the CSA extracted and the bias block on its schematic; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
+These come from `csa_wake` in the channel sign-off run of 24 December 2026, with the CSA extracted and the bias block on its schematic; the supply current is that of the CSA and bias block with IBIAS, not of the whole channel. The replica input of three M1 fingers adds about 8 uA to the supply against the first design.
 
 The supply current in power-down is IBIAS alone, which flows to VSS. It stops only if the reference source is turned off. At the crossings, `make crossings` of 24 December 2026 on the drawn CSA gave 39.0 us at ff, 70 C and 1.08 V with bcs passives (the first design took 50.6 us), 53.2 us at ss, 0 C and 1.08 V with bcs passives, which is on the pending list, and 45.3 us and 28.9 us at the other two crossings (note on the crossings of the ranges).
 

@@ -19,7 +19,7 @@ Every figure in this datasheet names its source and the run that made it.
 - Schematic: the xschem leaves that are not drawn yet (latch, test buffer, bias block), simulated in ngspice, with the kit's estimated wire loads between blocks.
 - Model: the Python model in `kosa_pulse/model.py`, whose parameters come from block simulations at the same corner.
 
-Unless a row says otherwise, the run is the channel sign-off run, `signoff run signoff/channel.toml`, which continuous integration repeats on every change; the figures below are from its run of 23 December 2026. The corners are tt (1.2 V, 27 C), slow_cold (ss transistors, wcs passives, 1.08 V, 0 C) and fast_hot (ff transistors, bcs passives, 1.32 V, 70 C). To repeat one figure, run one bench at one corner, for example `signoff sim signoff/channel.toml noise --corner tt`.
+Unless a row says otherwise, the run is the channel sign-off run, `signoff run signoff/channel.toml`, which continuous integration repeats on every change; the figures below are from its run of 24 December 2026 (the run of 23 December gave the same figures for every bench but `csa_op`, `csa_wake` and `twopulse`, whose decks changed). The corners are tt (1.2 V, 27 C), slow_cold (ss transistors, wcs passives, 1.08 V, 0 C) and fast_hot (ff transistors, bcs passives, 1.32 V, 70 C). To repeat one figure, run one bench at one corner, for example `signoff sim signoff/channel.toml noise --corner tt`.
 
 ## Pins
 
@@ -107,7 +107,7 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 
 | Figure | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|
-| CSA output within 3 mV of its final level after PD falls (limit 50 us) | 33.8 us | 44.8 us | 31.5 us | extracted CSA, schematic bias block | `csa_wake` |
+| CSA output within 3 mV of its final level after PD falls (limit 50 us) | 33.8 us | 45.3 us | 31.5 us | extracted CSA, schematic bias block | `csa_wake` |
 | Supply current of CSA and bias, on | 51.6 uA | 48.4 uA | 53.3 uA | extracted CSA, schematic bias block | `csa_wake` |
 | Supply current in power-down | 2.0 uA | 2.0 uA | 2.0 uA | extracted CSA, schematic bias block | `csa_wake` |
 | 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | extracted CSA, shaper and core; bias, latch, test buffer schematic | `wake` |
@@ -123,7 +123,7 @@ After each photon the reset transistor returns the CSA output at a constant curr
 | Second pulse sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 at every corner | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
 | Baseline shift 10 us after 3300 e, worst code | at most 200 e | 101.6 e | 63.3 to 101.6 e | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
 | `vfb` excursion after 3300 e, peak to peak | at most 2 mV | 0.19 mV | 0.06 to 0.19 mV | extracted CSA, shaper and core; bias, latch, test buffer schematic | `twopulse` |
-| Reset transistor's forward current | at most 14 pA | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot (the channel run's `csa_op` folders rerun with the deck's gmin of 1e-14 S) | extracted CSA, schematic bias block | `csa_op` |
+| Reset transistor's forward current | at most 14 pA | 9.64 pA | 5.49 to 11.16 pA over 0, 27 and 70 C; 3.61 to 13.96 pA over the 96 mismatch samples at slow_cold and fast_hot | extracted CSA, schematic bias block | `csa_op` |
 
 ## Baseline and temperature
 
