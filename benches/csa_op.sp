@@ -40,7 +40,7 @@ xcsa det inj out out sfo vpsrc vcasp vcasn vfb vbn vbp vdd vss csa
 .option method=gear reltol=1e-5 gmin=1e-14 gminfactor=1.5
 .control
 set num_threads=1
-* The rest that a few mismatch samples at slow_cold and 0 C reach only through ngspice's transient
+* A few mismatch samples at slow_cold and 0 C reach their rest only through ngspice's transient
 * fallback. By default that fallback stops after 10 us, inside the wake logic's hold; 2 ms takes it
 * past the wake-up to rest, and the post counts a fallback only when it ran at least 1 ms.
 let optran_stop_s = 2e-3
