@@ -442,6 +442,25 @@ limits found five more cases.
        channel's spec stage took 20.0 minutes; the trim search simulates eight or so codes a sample
        instead of 32 (note on the trim search on the extracted front end)
 
+Power-up sequence
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - PD low through a 100 us VDD ramp: the wake hold ends at 0.69 V, and
+       the still saturated CSA misses 1640 e.
+     - mode (power-up)
+     - PD held at 1 through the ramp (datasheet)
+     - note on power-up with PD low
+
 Departures from the plan
 ------------------------
 

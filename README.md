@@ -86,12 +86,12 @@ In the core, the DAC array is common-centroid with a ring of dummy units, and th
 
 | Pin | Direction | Level or range | Notes |
 |---|---|---|---|
-| DET | input | about 0.27 V DC | detector node, a photon pulls charge out of it |
+| DET | input | 0.27 V DC at tt; 0.20 to 0.33 V over corners and 0 to 70 C (datasheet, Pins) | detector node, a photon pulls charge out of it |
 | INJ | input | falling step of up to 110 mV | drives Cinj (5 fF nominal). A falling step injects charge like a photon, a rising step injects the opposite sign |
 | VTH | input | 0.15 to 0.45 V | global threshold, below the baseline of `sh` |
 | IBIAS | input | 2 uA into the pin | reference current, diverted to VSS in power-down |
 | TRIM[4:0] | input | CMOS | trim code, 16 is the centre, a higher code raises the threshold |
-| PD | input | CMOS | 1 powers the channel down |
+| PD | input | CMOS | 1 powers the channel down. Hold it at 1 while VDD ramps up (datasheet, Wake-up after power-down) |
 | CLR | input | CMOS | 1 clears the hit latch and wins over a set |
 | HIT | output | CMOS | set by the rising edge of the discriminator output, drives 50 fF |
 | SHOUT | output | 0.15 to 0.6 V | buffered shaper output for test, drives 2 pF |

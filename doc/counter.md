@@ -55,7 +55,7 @@ A clock with `read_load` high copies the count into the readout register and res
 
 Reset is asynchronous: while `rst_n` is low, every output takes its reset value at once (CLR 1, PD 1, TRIM 16, `read_out` 0). Its release passes through the two-flop synchroniser, so the registers leave reset on the second rising clock edge after `rst_n` rises and every release is synchronous to `clk`. A shift or a strobe on those two edges is lost.
 
-CLR is held while reset is asserted, while PD is 1, and for 256 clocks (51.2 us) after PD falls. CLR falls on exactly the 256th clock edge after the edge on which the strobe clears PD. The same 256-clock hold starts at the release of reset, because the channel runs the same wake after power-up as after PD. Since reset puts PD at 1, the hold after power-up ends 256 clocks after you first load PD = 0.
+CLR is held while reset is asserted, while PD is 1, and for 256 clocks (51.2 us) after PD falls. CLR falls on exactly the 256th clock edge after the edge on which the strobe clears PD. The same 256-clock hold starts at the release of reset, because, with PD held at 1 through the VDD ramp, the channel's wake after power-up is the wake after PD falls. Since reset puts PD at 1, the hold after power-up ends 256 clocks after you first load PD = 0. Keep `rst_n` low while VDD ramps up, so that PD is 1 through the ramp (datasheet, Wake-up after power-down).
 
 ## Fill
 

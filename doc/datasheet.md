@@ -25,18 +25,20 @@ Unless a row says otherwise, the run is the channel sign-off run, `signoff run s
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| DET | input | about 0.27 V DC (0.22 to 0.32 V over corners) | detector node. A photon pulls charge out of it |
+| DET | input | 0.27 V DC at tt; 0.20 to 0.33 V over corners and 0 to 70 C | detector node. A photon pulls charge out of it |
 | INJ | input | falling step of up to 110 mV | test charge through Cinj (5 fF nominal). A falling step injects charge as a photon does |
 | VTH | input | 0.15 to 0.45 V | global threshold, set below the rest level of `sh` |
 | IBIAS | input | 2 uA into the pin | reference current, diverted to VSS in power-down |
 | TRIM[4:0] | input | CMOS | trim code. 16 is the centre, and a higher code raises the threshold |
-| PD | input | CMOS | 1 powers the channel down |
+| PD | input | CMOS | 1 powers the channel down. Hold it at 1 while VDD ramps up |
 | CLR | input | CMOS | 1 clears the hit latch and wins over a set |
 | HIT | output | CMOS | set by the rising edge of the discriminator output, drives 50 fF |
 | SHOUT | output | 0.15 to 0.6 V | buffered shaper output for test, drives 2 pF |
 | VDD, VSS | supply | 1.08 to 1.32 V | shared with the counter logic |
 
 In a pixel, TRIM, PD and CLR come from `kosa_count` (section Counter logic), and HIT goes to it.
+
+DET rests a few millivolts below the CSA output. Its level is `det_v` of the bench `csa_op`, with PD low and 460 fF and 1 pA drawn out of DET: 0.271 V at tt and 27 C, 0.334 V at slow_cold and 0 C and 0.198 V at fast_hot and 70 C, which are also the extremes over 0, 27 and 70 C at the three corners (`signoff sim signoff/channel.toml csa_op --corner CORNER --samples 0`, run of 24 December 2026; extracted CSA, schematic bias block).
 
 ## Operating conditions
 
@@ -113,6 +115,8 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 | 800 e after PD release and a clear at 50 us sets HIT, codes 0, 16 and 31 | 1 | 1 | 1 | extracted CSA, shaper and core; bias, latch, test buffer schematic | `wake` |
 
 At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 53.2 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
+
+At power-up, hold PD at 1 until VDD is within 1.08 to 1.32 V, then release it, as the counter's reset does. With PD low while VDD ramps, the wake timer runs its hold while VDD is still too low to bias the CSA and the `vfb` replica. After a slow ramp the CSA is then still saturated when the counter's hold ends, and the channel misses photons (failing). After a 100 us ramp at tt with PD low, the CSA output stood at 0.84 V against its rest of 0.28 V when CLR fell 51.2 us after the ramp, and 1640 e at a 600 e threshold set no HIT; with PD at 1 until 5 us after the ramp, HIT set (one-off run of the whole channel with the extracted CSA, shaper and core, not a bench of the project; note on power-up with PD low).
 
 ## Rate behaviour
 
@@ -191,6 +195,6 @@ The core, the CSA and the shaper are drawn; the latch, the test buffer and the b
 
 ## Known limitations
 
-- The two followers of the `vfb` replica are small, and their mismatch moves the reset current by about 20% per sigma. Every corner meets its rows, but a channel at the edge of that spread sits nearer the limits of the reset current.
-- At ff, 70 C and 1.08 V with bcs passives the CSA settles 0.6 us later than the 50 us that the counter's hold covers.
+- The reset transistor's forward current is less than three times the CSA's input current at rest (leakage and the input device's gate current) at fast_hot and 70 C, where the margin is 2.80, and in some mismatch samples, down to 2.31 at slow_cold and 0 C (project rows `mf_margin` and `mf_margin_mismatch`, at least 3; channel sign-off run, extracted CSA). Both are on the pending list. Every other row of the channel run is met at every corner.
+- At ss, 0 C and 1.08 V with bcs passives the CSA settles 53.2 us after PD falls (`make crossings` of 24 December 2026, extracted CSA), 3.2 us later than the 50 us that the counter's hold covers. It is on the pending list.
 - ENC is a .noise estimate. The devices are silent in transient runs.
