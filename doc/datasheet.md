@@ -116,7 +116,7 @@ While PD is 1 the channel draws only IBIAS (2.0 uA, which flows to VSS). When PD
 
 At ss, 0 C and 1.08 V with bcs passives the drawn CSA settles in 53.2 us (`make crossings`, extracted CSA), over the 50 us that the counter's hold covers; it is on the pending list.
 
-At power-up, hold PD at 1 until VDD is within 1.08 to 1.32 V, then release it, as the counter's reset does. With PD low through a slow VDD ramp, the wake timer ends its hold while VDD is still far below 1.08 V, before the CSA and the `vfb` replica have their operating point. The CSA is then still saturated when the counter's hold ends, and the channel misses photons (failing). After a 100 us ramp at tt with PD low, the CSA output stood at 0.84 V against its rest of 0.28 V when CLR fell 51.2 us after the ramp, and 1640 e at a 600 e threshold set no HIT; with PD at 1 until 5 us after the ramp, HIT set (one-off run of the whole channel with the extracted CSA, shaper and core, not a bench of the project; note on power-up with PD low).
+At power-up, hold PD at 1 until VDD is within 1.08 to 1.32 V, then release it, as the counter's reset does. With PD low through a slow VDD ramp, the wake timer ends its hold while VDD is still far below 1.08 V, before the CSA and the `vfb` replica have their operating point. The CSA is then still saturated when the counter's hold ends, and the channel misses photons (failing after a 100 us ramp at tt in a one-off run of the whole channel with the extracted CSA, shaper and core; note on power-up with PD low).
 
 ## Rate behaviour
 
